@@ -1,0 +1,25 @@
+Temtrim channel calibrating at full-scale code
+
+* calibration logic through d_cosim
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/temtrim_cosim.vvp"]
+
+.include benches/channel.inc
+
+* full supply from the start, reset released at 2 us
+Vdd vdd 0 {vdd}
+Vrst rst_source 0 pwl(0 0 2u 0 2.0001u {vdd})
+
+.control
+set num_threads=1
+
+* Keep the truncation tolerance that XSPICE would cut to 1, which takes three times the steps.
+set xtrtol=7
+save i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run)
+tran 5n 64u
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run)
+.endc
+.end

@@ -1,0 +1,42 @@
+Temtrim oscillator period at 10 uA
+
+* Power each block from its own supply
+Vdd vdd 0 {vdd}
+Vcomp vdd_comp 0 {vdd}
+Vramp vdd_ramp 0 {vdd}
+
+* Feed ichg through a PMOS mirror and the replica device
+Iref mref 0 10u
+XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+XMrep ichg 0 mout vdd sg13_lv_pmos w=10u l=5u
+
+* Sink the comparator bias through an NMOS mirror
+Ibias vdd nref 10u
+XMnref nref nref 0 0 sg13_lv_nmos w=4u l=4u
+XMnout icomp nref 0 0 sg13_lv_nmos w=4u l=4u
+
+* Drive the 0.4 V reference through its source impedance
+Vref ref_source 0 0.4
+Rref ref_source ref 10k
+Cref ref 0 1p
+
+* Raise run through a kit buffer
+Vrun run_source 0 pwl(0 0 20n 0 20.1n {vdd})
+Xrun run run_source vdd 0 sg13g2_buf_1
+
+* Load the clock with a kit inverter
+Xramp vdd_ramp 0 ichg ramp trip osc run temtrim_ramp
+Xcomparator vdd_comp 0 ramp ref trip icomp temtrim_comparator
+Xload osc_n osc vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ramp) v(osc) i(vcomp) i(vramp) @n.xmrep.nsg13_lv_pmos[ids]
+tran 5n 1600n
+let ichg = abs(@n.xmrep.nsg13_lv_pmos[ids])
+wrdata oscillator.txt v(ramp) v(osc) i(vcomp) i(vramp) ichg
+.endc
+.end

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Print a testbench's figures from the waveforms it wrote"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import buffer, channel, oscillator, report, startup, trim, waves  # noqa: E402
+
+PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
+STEP_S = 1e-6
+
+
+def table(folder, name):
+    path = folder / f"{name}.txt"
+    print(f"post: reading {path}", file=sys.stderr)
+    return waves.read_wrdata(path)
+
+
+def channel_figures(name):
+    return lambda folder: channel.figures(
+        table(folder, name), report.environment_float("SIGNOFF_VDD"),
+        report.environment_float("SIGNOFF_MIM_SCALE"))
+
+
+FIGURES = {
+    "channel": channel_figures("channel"),
+    "channel_ramp": channel_figures("channel_ramp"),
+    "trim": lambda folder: trim.figures(waves.column(table(folder, "trim"), "current")),
+    "startup": lambda folder: startup.figures(table(folder, "startup")),
+    "comparator": lambda folder: oscillator.comparator_figures(
+        table(folder, "comparator"), report.environment_float("SIGNOFF_VDD")),
+    "oscillator": lambda folder: oscillator.oscillator_figures(
+        table(folder, "oscillator"), report.environment_float("SIGNOFF_VDD")),
+    "pm": buffer.pm_figures,
+    "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES),
+    "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),
+    "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), STEP_S),
+}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
+        raise waves.MeasureError(f"usage: post.py {{{','.join(FIGURES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    report.emit(FIGURES[sys.argv[1]](folder))
+
+
+if __name__ == "__main__":
+    report.run(main)

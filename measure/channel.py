@@ -1,0 +1,59 @@
+"""Figures of the channel testbench"""
+import numpy as np
+
+from measure import waves
+
+RELEASE_S = 2e-6
+TRIM_BITS = 6
+SETTLED_S = 3e-6
+AVERAGE_S = 0.5e-6
+NOMINAL_UA = 10.0
+
+
+def trim_code(table, at, vdd):
+    code = 0
+    for bit in range(TRIM_BITS):
+        time = waves.column(table, "time")
+        level = np.interp(at, time, waves.column(table, f"v(trim{bit})"))
+        code |= int(level > vdd / 2) << bit
+    return code
+
+
+def figures(table, vdd, mim_scale):
+    time = waves.column(table, "time")
+    copy_ua = 1e6 * np.abs(waves.column(table, "i(vcopy)"))
+    supply_ua = -1e6 * waves.column(table, "i(vdd)")
+
+    # reset release and reset code
+    release = waves.crossing(time, waves.column(table, "v(rst_n)"), vdd / 2, "rise")
+    reset_code = trim_code(table, release - 0.1e-6, vdd)
+    if reset_code != 0b100000:
+        raise waves.MeasureError(f"trim is {reset_code:06b} in reset, not 100000: the logic did not run")
+    done = waves.crossing(time, waves.column(table, "v(done)"), vdd / 2, "rise")
+    if done + SETTLED_S + AVERAGE_S > time[-1]:
+        raise waves.MeasureError("the record ends too soon after done")
+
+    # currents before and after calibration
+    untrimmed = waves.mean_between(time, copy_ua, release - 2 * AVERAGE_S, release - AVERAGE_S)
+    trimmed = waves.mean_between(time, copy_ua, time[-1] - AVERAGE_S, time[-1])
+
+    # copy drain voltages and output against dump in the last window
+    run = waves.column(table, "v(osc_run)")
+    last_start = waves.crossing(time, run, vdd / 2, "rise", number=TRIM_BITS)
+    last_stop = waves.crossing(time, run, vdd / 2, "fall", number=TRIM_BITS)
+    isplit = waves.mean_between(time, waves.column(table, "v(xchannel.isplit)"), last_start, last_stop)
+    dosc = waves.mean_between(time, waves.column(table, "v(xchannel.xmaster.dosc)"), last_start, last_stop)
+    out_dump = waves.column(table, "v(xchannel.out)") - waves.column(table, "v(xchannel.dump)")
+
+    return {
+        "trimmed_ua": trimmed,
+        "untrimmed_ua": untrimmed,
+        "cal_error_pct": 100 * (trimmed / (NOMINAL_UA * mim_scale) - 1),
+        "done_us": 1e6 * (done - release),
+        "supply_ua": waves.mean_between(time, supply_ua, release, done),
+        "trim_code": trim_code(table, time[-1], vdd),
+        "isplit_drain_mv": 1e3 * isplit,
+        "iosc_drain_mv": 1e3 * dosc,
+        "drain_difference_mv": 1e3 * (dosc - isplit),
+        "out_dump_full_mv": 1e3 * waves.mean_between(time, out_dump, time[-1] - AVERAGE_S, time[-1]),
+    }

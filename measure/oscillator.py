@@ -1,0 +1,47 @@
+"""Figures of the comparator and oscillator testbenches"""
+import numpy as np
+
+from measure import waves
+
+THRESHOLD_V = 0.4
+FIRST_PERIOD = 2
+PERIODS = 10
+LOW_V = 0.1
+HIGH_V = 0.3
+
+
+def comparator_figures(table, vdd):
+    """Delay from the ramp crossing the threshold to trip rising, on the first two trips."""
+    time = waves.column(table, "time")
+    ramp = waves.column(table, "v(ramp)")
+    trip = waves.column(table, "v(trip)")
+    delays = []
+    for number in (1, 2):
+        cross = waves.crossing(time, ramp, THRESHOLD_V, "rise", number)
+        delays.append(waves.crossing(time, trip, vdd / 2, "rise", after=cross) - cross)
+    return {"first_ns": 1e9 * delays[0], "second_ns": 1e9 * delays[1], "delay_ns": 1e9 * max(delays)}
+
+
+def oscillator_figures(table, vdd):
+    """Mean period and dead time over ten periods after the first, and the supply currents."""
+    time = waves.column(table, "time")
+    ramp = waves.column(table, "v(ramp)")
+    osc = waves.column(table, "v(osc)")
+    first = waves.crossing(time, osc, vdd / 2, "rise", FIRST_PERIOD)
+    last = waves.crossing(time, osc, vdd / 2, "rise", FIRST_PERIOD + PERIODS)
+
+    # dead time: from each threshold crossing to the next charge start, extrapolated from 0.1 V and 0.3 V
+    dead = []
+    for number in range(FIRST_PERIOD, FIRST_PERIOD + PERIODS):
+        cross = waves.crossing(time, ramp, THRESHOLD_V, "rise", number)
+        low = waves.crossing(time, ramp, LOW_V, "rise", after=cross)
+        high = waves.crossing(time, ramp, HIGH_V, "rise", after=low)
+        start = low - (high - low) * LOW_V / (HIGH_V - LOW_V)
+        dead.append(start - cross)
+    return {
+        "period_ns": 1e9 * (last - first) / PERIODS,
+        "dead_ns": 1e9 * float(np.mean(dead)),
+        "comp_supply_ua": -1e6 * waves.mean_between(time, waves.column(table, "i(vcomp)"), first, last),
+        "ramp_supply_ua": -1e6 * waves.mean_between(time, waves.column(table, "i(vramp)"), first, last),
+        "ichg_ua": 1e6 * waves.mean_between(time, waves.column(table, "ichg"), first, last),
+    }

@@ -1,0 +1,116 @@
+// Temtrim start-up calibration
+
+`timescale 1ns / 1ps
+
+
+module temtrim_cal #(
+    parameter int TARGET_COUNT = 80,
+    parameter int COUNT_BITS = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       osc,
+    output logic [5:0] trim,
+    output logic       osc_en,
+    output logic       osc_run,
+    output logic       done
+);
+
+    localparam int WINDOW_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 2;
+
+    typedef enum logic [2:0] {START, WINDOW, DECIDE, SETTLE, FINISHED} state_t;
+
+    logic [1:0] reset_sync;
+    logic       run_n;
+    state_t     state;
+    logic [4:0] cycles;
+    logic [2:0] bit_index;
+    logic       count_clear;
+    logic [COUNT_BITS-1:0] gray;
+    logic [COUNT_BITS-1:0] gray_next;
+    logic [COUNT_BITS-1:0] count;
+
+    // release reset synchronously to clk
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    assign run_n = ~reset_sync[1];
+
+    // convert Gray to binary
+    function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] value);
+        logic [COUNT_BITS-1:0] result;
+        for (int i = 0; i < COUNT_BITS; i++)
+            result[i] = ^(value >> i);
+        return result;
+    endfunction
+
+    // count osc edges in Gray code
+    // A runt osc pulse at the end of a window can then move the count by one at most,
+    // because only one flip-flop has a new value at each step.
+    always_comb begin
+        logic [COUNT_BITS-1:0] binary;
+        binary = gray_to_binary(gray) + 1'b1;
+        gray_next = binary ^ (binary >> 1);
+    end
+
+    always_ff @(posedge osc or posedge count_clear)
+        if (count_clear) gray <= '0;
+        else             gray <= gray_next;
+
+    assign count = gray_to_binary(gray);
+
+    // sequence the search
+    always_ff @(posedge clk or posedge run_n)
+        if (run_n) begin
+            state       <= START;
+            cycles      <= '0;
+            bit_index   <= 3'd5;
+            trim        <= 6'b100000;
+            osc_en      <= 1'b1;
+            osc_run     <= 1'b0;
+            done        <= 1'b0;
+            count_clear <= 1'b1;
+        end else begin
+            case (state)
+                START: begin
+                    osc_run     <= 1'b1;
+                    count_clear <= 1'b0;
+                    state       <= WINDOW;
+                end
+                WINDOW: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 5'(WINDOW_CYCLES - 1)) begin
+                        osc_run <= 1'b0;
+                        cycles  <= '0;
+                        state   <= DECIDE;
+                    end
+                end
+                DECIDE: begin
+                    // more edges than the target means too much current
+                    if (count > COUNT_BITS'(TARGET_COUNT)) trim[bit_index] <= 1'b0;
+                    count_clear <= 1'b1;
+                    if (bit_index == 3'd0) begin
+                        osc_en <= 1'b0;
+                        done   <= 1'b1;
+                        state  <= FINISHED;
+                    end else begin
+                        trim[bit_index - 1'b1] <= 1'b1;
+                        bit_index <= bit_index - 1'b1;
+                        state     <= SETTLE;
+                    end
+                end
+                SETTLE: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 5'(SETTLE_CYCLES - 1)) begin
+                        osc_run     <= 1'b1;
+                        count_clear <= 1'b0;
+                        cycles      <= '0;
+                        state       <= WINDOW;
+                    end
+                end
+                default: ;
+            endcase
+        end
+
+endmodule

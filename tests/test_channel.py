@@ -1,0 +1,72 @@
+"""Known answers for the channel figures"""
+import numpy as np
+import pytest
+
+from measure import channel, waves
+
+VDD = 1.2
+
+
+def square(time, edges):
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level[(time >= rise) & (time < fall)] = VDD
+    return level
+
+
+def record(reset_code=0b100000, final_code=0b011010):
+    time = np.linspace(0, 64e-6, 64001)
+    windows = [(2.5e-6 + 9.5e-6 * k, 10.5e-6 + 9.5e-6 * k) for k in range(6)]
+    table = {
+        "time": time,
+        "i(vdd)": np.where(time < 2e-6, -50e-6, np.where(time < 59e-6, -100e-6, -60e-6)),
+        "i(vcopy)": np.where(time < 30e-6, 9e-6, 10.2e-6),
+        "v(rst_n)": square(time, [(2e-6, 1)]),
+        "v(done)": square(time, [(59e-6, 1)]),
+        "v(osc_run)": square(time, windows),
+        "v(xchannel.isplit)": np.full_like(time, 0.6),
+        "v(xchannel.xmaster.dosc)": np.full_like(time, 0.62),
+        "v(xchannel.out)": np.full_like(time, 0.301),
+        "v(xchannel.dump)": np.full_like(time, 0.3),
+    }
+    for bit in range(6):
+        before = (reset_code >> bit) & 1
+        after = (final_code >> bit) & 1
+        table[f"v(trim{bit})"] = np.where(time < 30e-6, before * VDD, after * VDD)
+    return table
+
+
+def test_known_answer():
+    result = channel.figures(record(), VDD, 1.0)
+    assert result["trimmed_ua"] == pytest.approx(10.2)
+    assert result["untrimmed_ua"] == pytest.approx(9.0)
+    assert result["cal_error_pct"] == pytest.approx(2.0)
+    assert result["done_us"] == pytest.approx(57.0, abs=0.01)
+    assert result["supply_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert result["trim_code"] == 0b011010
+    assert result["drain_difference_mv"] == pytest.approx(20.0)
+    assert result["out_dump_full_mv"] == pytest.approx(1.0)
+
+
+def test_capacitor_corner_moves_target():
+    assert channel.figures(record(), VDD, 1.1)["cal_error_pct"] == pytest.approx(100 * (10.2 / 11 - 1))
+    assert channel.figures(record(), VDD, 0.9)["cal_error_pct"] == pytest.approx(100 * (10.2 / 9 - 1))
+
+
+def test_logic_not_running():
+    with pytest.raises(waves.MeasureError):
+        channel.figures(record(reset_code=0), VDD, 1.0)
+
+
+def test_no_done():
+    table = record()
+    table["v(done)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        channel.figures(table, VDD, 1.0)
+
+
+def test_missing_node():
+    table = record()
+    del table["v(xchannel.dump)"]
+    with pytest.raises(waves.MeasureError):
+        channel.figures(table, VDD, 1.0)
