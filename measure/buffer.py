@@ -19,12 +19,17 @@ def margin(folder, loop, code):
 
 
 def pm_figures(folder):
-    return {
-        "n_full_deg": margin(folder, "n", FULL),
-        "n_sixteenth_deg": margin(folder, "n", SIXTEENTH),
-        "p_full_deg": margin(folder, "p", FULL),
-        "p_sixteenth_deg": margin(folder, "p", SIXTEENTH),
-    }
+    """Margins at full scale and 1/16; a loop without a margin gets no figure, so its row fails."""
+    figures = {}
+    for loop in ("n", "p"):
+        for code, scale in ((FULL, "full"), (SIXTEENTH, "sixteenth")):
+            try:
+                figures[f"{loop}_{scale}_deg"] = margin(folder, loop, code)
+            except waves.MeasureError as error:
+                print(f"pm: loop {loop} code {code} has no margin: {error}", file=sys.stderr)
+    if not figures:
+        raise waves.MeasureError("no loop has a margin")
+    return figures
 
 
 def pm_code_figures(folder, codes):

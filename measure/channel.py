@@ -33,12 +33,15 @@ def figures(table, vdd, mim_scale):
     if done + SETTLED_S + AVERAGE_S > time[-1]:
         raise waves.MeasureError("the record ends too soon after done")
 
-    # currents before and after calibration
-    untrimmed = waves.mean_between(time, copy_ua, release - 2 * AVERAGE_S, release - AVERAGE_S)
+    # currents at the reset code, late in the first window, and after calibration
+    run = waves.column(table, "v(osc_run)")
+    first_stop = waves.crossing(time, run, vdd / 2, "fall", number=1)
+    if trim_code(table, first_stop, vdd) != 0b100000:
+        raise waves.MeasureError("trim left the reset code before the first window ended")
+    untrimmed = waves.mean_between(time, copy_ua, first_stop - 2 * AVERAGE_S, first_stop)
     trimmed = waves.mean_between(time, copy_ua, time[-1] - AVERAGE_S, time[-1])
 
     # copy drain voltages and output against dump in the last window
-    run = waves.column(table, "v(osc_run)")
     last_start = waves.crossing(time, run, vdd / 2, "rise", number=TRIM_BITS)
     last_stop = waves.crossing(time, run, vdd / 2, "fall", number=TRIM_BITS)
     isplit = waves.mean_between(time, waves.column(table, "v(xchannel.isplit)"), last_start, last_stop)

@@ -56,6 +56,16 @@ def test_pm_codes_loop_without_crossing(tmp_path):
     assert result["d_failed_codes"] == 1
 
 
+def test_pm_loop_without_margin_gets_no_figure(tmp_path):
+    write_loop(tmp_path, "n", 4095, 1000, 1e3, 2e6)
+    write_loop(tmp_path, "n", 256, 0.11, 1e3, 2e6)
+    write_loop(tmp_path, "p", 4095, 1000, 1e3, 1e6)
+    write_loop(tmp_path, "p", 256, 1000, 1e3, 0.3e6)
+    result = buffer.pm_figures(tmp_path)
+    assert "n_sixteenth_deg" not in result
+    assert set(result) == {"n_full_deg", "p_full_deg", "p_sixteenth_deg"}
+
+
 def test_pm_missing_file(tmp_path):
     with pytest.raises(waves.MeasureError):
         buffer.pm_figures(tmp_path)

@@ -20,7 +20,7 @@ def record(reset_code=0b100000, final_code=0b011010):
     table = {
         "time": time,
         "i(vdd)": np.where(time < 2e-6, -50e-6, np.where(time < 59e-6, -100e-6, -60e-6)),
-        "i(vcopy)": np.where(time < 30e-6, 9e-6, 10.2e-6),
+        "i(vcopy)": np.where(time < 3e-6, 16e-6, np.where(time < 30e-6, 9e-6, 10.2e-6)),
         "v(rst_n)": square(time, [(2e-6, 1)]),
         "v(done)": square(time, [(59e-6, 1)]),
         "v(osc_run)": square(time, windows),
@@ -32,7 +32,7 @@ def record(reset_code=0b100000, final_code=0b011010):
     for bit in range(6):
         before = (reset_code >> bit) & 1
         after = (final_code >> bit) & 1
-        table[f"v(trim{bit})"] = np.where(time < 30e-6, before * VDD, after * VDD)
+        table[f"v(trim{bit})"] = np.where(time < 11e-6, before * VDD, after * VDD)
     return table
 
 
@@ -61,6 +61,13 @@ def test_logic_not_running():
 def test_no_done():
     table = record()
     table["v(done)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        channel.figures(table, VDD, 1.0)
+
+
+def test_untrimmed_needs_the_reset_code_through_the_first_window():
+    table = record()
+    table["v(trim4)"] = np.where(table["time"] > 6e-6, VDD, 0.0)
     with pytest.raises(waves.MeasureError):
         channel.figures(table, VDD, 1.0)
 
