@@ -93,12 +93,12 @@ Discharge charge injection
 
 The discharge switch released its channel charge into the ramp when it turned off, which cost 1.1 ns of dead time and started each ramp 4.6 mV low. The switch is 10 um with a half-size dummy on the ramp driven by the inverted gate.
 
-Channel transient stopped at the first trip
--------------------------------------------
+Channel transient stopped at the comparator's trips
+----------------------------------------------------
 
-The whole-channel transient stopped with 'timestep too small' at the first or a later trip, at every tried setting of step and truncation tolerance with the kit's default relative tolerance, and whenever the supply node was behind a resistor. The same happened in the oscillator testbench alone once its supply went through 1 Ohm. The channel testbenches now drive vdd from an ideal source, use reltol=1e-4 with a 5 ns maximum step, and set xtrtol=7 so that XSPICE does not cut the truncation tolerance to 1. A run at typical then takes 997 s on one core, against the plan's 4 minutes.
+The whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns.
 
 Buffer stuck at 1/16 at fast_hot
 --------------------------------
 
-At fast_hot with the 1/16 code, the operating point of the pm testbench has nforce at 61 mV and vbn at 0.20 V, with the n loop's gain at 0.11. The slew boost is on, its 3.8 uA flood the amplifier's mirror load, and the input device on nsense is in triode. This is not fixed yet. The row stays open.
+At fast_hot with the 1/16 code, the operating point of the pm testbench had nforce at 61 mV and vbn at 0.20 V, with the n loop's gain at 0.11. The slew boost was on, its 3.8 uA flooded the amplifier's mirror load of W/L 1/16, and the input device on nsense was in triode. The mirror load is now W/L 1/4, which carries the boosted tail with the input pair saturated, and the margin at 1/16 is 68.5 deg at fast_hot. The systematic offset between out and dump at full scale grew from 2.8 to 5.2 mV at typical.

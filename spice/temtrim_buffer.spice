@@ -24,8 +24,8 @@ xnff nforce nffr cap_cmim w=32u l=32u ; 1.5 pF, crossover G_amp/C_ff
 xnffr nffr vbn vss rppd w=0.5u l=240u ; 122 k, left-half-plane zero near the crossover at full scale
 xnin_a nload nsense ntail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
 xnin_b vbn ibias_n ntail vdd sg13_lv_pmos w=10u l=1u ; matches xnin_a
-xnload_a nload nload vss vss sg13_lv_nmos w=0.5u l=8u ; 1/12 of xnforce, so nload sits at vbn
-xnload_b vbn nload vss vss sg13_lv_nmos w=0.5u l=8u ; matches xnload_a
+xnload_a nload nload vss vss sg13_lv_nmos w=2u l=8u ; 1/3 of xnforce in W/L, carries the boosted tail with the input pair saturated
+xnload_b vbn nload vss vss sg13_lv_nmos w=2u l=8u ; matches xnload_a
 xntail ntail tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; 1:1 with xntailref
 xntailref tailref_n tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; tail reference diode
 xntaillim tailref_n ibias_n ntailcopy vss sg13_lv_nmos w=1u l=4u ; caps the scaled tail

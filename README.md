@@ -24,7 +24,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 | Command | What it does |
 |---|---|
 | `make` | Sweeps the gm/ID and delay tables into build/sizing and compiles the logic for d_cosim |
-| `make channel` | Runs the whole channel at the typical corner and prints its figures (about 17 minutes on one core) |
+| `make channel` | Runs the whole channel at the typical corner and prints its figures with its four mismatch samples side by side (about 27 minutes, one core a run) |
 | `make check` | Builds, runs the project's own tests, prints the open items, then runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what the tests use and calls `make check`.
@@ -49,27 +49,39 @@ You must hold rst_n low for at least 2 us after the supply has reached its minim
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, simulated by `signoff sim` on 2026-12-23 at the corners of the locked limits, with nominal devices unless stated. The full set over corners and mismatch is in the report of `signoff run` (build/signoff/temtrim/spec/table.md).
+All figures are from the schematic, with estimated wire loads, with nominal devices unless stated. They come from one `signoff run signoff/temtrim.toml` of this design on a clean clone on 2026-12-23 (8 cores, 81 minutes for the whole of `.ci/run`), at the corners of the locked limits. Its full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
-| channel_typical (trimmed current) | 9.2 to 10.8 uA | 10.14 uA at typical (code 101001, from 9.09 uA untrimmed) | met |
-| calibration_done | 60 us | 57.0 us at typical | met at typical |
-| supply_current | 180 uA | 103 uA at typical | met |
+| channel_typical | 9.2 to 10.8 uA | 10.13 uA at typical (code 41; 9.09 uA untrimmed) | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 9.83 to 10.25 uA, worst 10.25 uA at typical sample 2 | met |
+| master_every_corner | -8 to 8 % | +5.75 % at fast_hot (least +0.39 % at slow_cold) | met |
+| calibration_done | 60 us | 57.0 us at every corner (57.5 us in three samples) | met |
+| supply_current | 180 uA | 103.2 uA at typical | met |
+| calibration_after_ramp (own) | -8 to 8 % | +1.32 % at slow_lowres_hot | met |
+| copy_drains (own) | 20 mV | 1.39 mV at fast_hot | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
 | trim_span_high | at least 11.2 uA | 11.37 uA at slow_cold | met |
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
 | master_startup | 15 us | 8.54 us at slow_cold | met |
 | comparator_delay | 2 ns | 1.42 ns at fast_hot | met |
 | oscillator_period | 80 to 120 ns | 89.8 ns at fast_hot, 111.1 ns at slow_cold | met |
-| pm_n_full | 55 deg | 86.6 deg at slow_lowres_hot | met |
-| pm_n_sixteenth | 55 deg | no margin at fast_hot (loop gain 0.11) | open |
+| pm_n_full | 55 deg | 85.4 deg at slow_lowres_hot | met |
+| pm_n_sixteenth | 55 deg | 68.5 deg at fast_hot | met |
 | pm_p_full | 55 deg | 72.7 deg at fast_hot | met |
-| pm_p_sixteenth | 55 deg | 62.8 deg at fast_hot | met |
-| bias_settle | 3 us | 5.08 us at fast_hot | open |
-| taps_hot (stretch) | 30 % | 32.1 % at slow_lowres_hot | printed |
+| pm_p_sixteenth | 55 deg | 63.0 deg at fast_hot | met |
+| bias_settle | 3 us | 4.71 us at fast_hot, 3.90 us at slow_cold, 3.004 us at typical | open |
+| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 3.68 % (tap 4) at fast_hot | met |
+| taps_hot (stretch) | 30 % | 31.4 % at slow_lowres_hot | printed |
+| pm_n_every_code (own) | 55 deg | 36.7 deg at code 1, fast_highres_cold; no crossover at codes 1 and 2 and 39.2 deg at code 16, fast_hot | open |
+| pm_p_every_code (own) | 55 deg | 24.4 deg at code 1, fast_highres_cold; 33.0 deg at code 1, fast_hot | open |
+| pm_dump_every_code (own) | 55 deg | 70.9 deg at fast_hot | met |
+| dump_level_sixteenth (own) | 10 mV | -5.6 mV at fast_hot | met |
+| dump_level_full (own) | 10 mV | 9.3 mV at fast_hot | met |
 
-The dead time of the oscillator is 2.45 ns at typical and 1.92 to 3.42 ns over the corners. The two master copies' drains differ by 0.8 mV in the last calibration window at typical. One channel run at typical took 997 s on one core.
+The dead time of the oscillator is 2.43 ns at typical and 1.91 to 3.41 ns over the corners. In the channel runs with mismatch, V(out) - V(dump) at full scale after calibration reaches 33.6 mV (slow_lowres_hot sample 3); it is printed, and no row holds it.
+
+One channel run at typical takes 1616 s on one core, timed in `make channel` on 2026-12-23, which runs the typical corner and its four mismatch samples side by side on five cores, and 1639 s when eight run side by side in sign-off, against the plan's budget of 4 minutes. A run alone on an idle machine was not timed with the present tolerances; before chgtol=1e-16 was added, one took 997 s.
 
 ## Verification
 
