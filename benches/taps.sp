@@ -3,9 +3,10 @@ Splitter taps, each alone, against the ideal octave share
 .include benches/master_fixture.inc
 .include benches/code_drivers.inc
 
-* Splitter terminated by the buffer and its dump sink, bias lines loaded
-Xsplitter vdd iin out dump 0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
+* Splitter terminated by the buffer and its dump sink, tap current read at the out port
+Xsplitter vdd iin out_port dump 0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 + b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n temtrim_splitter
+Vtap out_port out 0
 Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
 Cload_n vbn 0 10p
 Cload_p vbp 0 10p
@@ -14,17 +15,10 @@ Cload_p vbp 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(out) v(dump) @n.xmaster.xmp_split.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout0.nsg13_lv_pmos[ids] @n.xsplitter.xout1.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout2.nsg13_lv_pmos[ids] @n.xsplitter.xout3.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout4.nsg13_lv_pmos[ids] @n.xsplitter.xout5.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout6.nsg13_lv_pmos[ids] @n.xsplitter.xout7.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout8.nsg13_lv_pmos[ids] @n.xsplitter.xout9.nsg13_lv_pmos[ids]
-+ @n.xsplitter.xout10.nsg13_lv_pmos[ids] @n.xsplitter.xout11.nsg13_lv_pmos[ids]
-op
-let supply = v(vdd)
-set supply = "$&supply"
-set first = $curplot
+save v(vdd) v(out) v(dump) i(visplit) i(vtap)
+.include benches/calibrate.ctl
+
+
 setplot new
 set results = $curplot
 let tap = vector(12)
@@ -37,8 +31,8 @@ foreach k 11 10 9 8 7 6 5 4 3 2 1 0
   echo "taps: tap $k"
   alter vcode$k dc = $supply
   op
-  let input = abs(@n.xmaster.xmp_split.nsg13_lv_pmos[ids])
-  let output = abs(@n.xsplitter.xout0.nsg13_lv_pmos[ids] + @n.xsplitter.xout1.nsg13_lv_pmos[ids] + @n.xsplitter.xout2.nsg13_lv_pmos[ids] + @n.xsplitter.xout3.nsg13_lv_pmos[ids] + @n.xsplitter.xout4.nsg13_lv_pmos[ids] + @n.xsplitter.xout5.nsg13_lv_pmos[ids] + @n.xsplitter.xout6.nsg13_lv_pmos[ids] + @n.xsplitter.xout7.nsg13_lv_pmos[ids] + @n.xsplitter.xout8.nsg13_lv_pmos[ids] + @n.xsplitter.xout9.nsg13_lv_pmos[ids] + @n.xsplitter.xout10.nsg13_lv_pmos[ids] + @n.xsplitter.xout11.nsg13_lv_pmos[ids])
+  let input = i(visplit)
+  let output = i(vtap)
   let levels = 1000 * (v(out) - v(dump))
   set point = $curplot
   setplot $results
