@@ -5,7 +5,9 @@ JOBS ?= 2
 BUILD := build
 RTL := rtl/temtrim_cal.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/temtrim_cosim.sv
 
-.PHONY: all sizing rtl test check channel clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sizing rtl test configurations check channel clean
 
 all: sizing rtl
 
@@ -26,10 +28,15 @@ $(BUILD)/rtl/temtrim_cosim.vvp: $(RTL)
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# list the sign-off configurations, and fail where there is none
+configurations:
+	@test -n "$(CONFIGS)" || { echo "make: no sign-off configuration in signoff/" >&2; exit 1; }
+	@echo "configurations: $(CONFIGS)"
+
 # print the open items, then sign off every configuration
-check: test
+check: configurations test
 	@echo "== signoff/pending"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; signoff run $$config; done
 
 channel: all

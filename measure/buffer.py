@@ -5,7 +5,6 @@ from pathlib import Path
 from measure import waves
 
 TAPS = 12
-LOCKED_TAPS = range(11, 3, -1)
 FULL = 4095
 SIXTEENTH = 256
 BAND = 0.01

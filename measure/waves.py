@@ -5,6 +5,9 @@ from pathlib import Path
 import numpy as np
 
 
+LOW_FREQUENCY_PHASE_DEG = 10.0
+
+
 class MeasureError(RuntimeError):
     pass
 
@@ -70,7 +73,8 @@ def mean_between(time, value, start, stop):
 def settling_time(time, value, step_time, band, final_from):
     """Time after step_time until value stays within band (relative) of its final value.
 
-    The final value is the mean from final_from to the end of the record.
+    The final value is the mean from final_from to the end of the record. A value that never
+    leaves the band after the step has shown no step, so it fails.
     """
     if not time[0] <= step_time < final_from < time[-1]:
         raise MeasureError("step and final interval must lie inside the record, in that order")
@@ -81,7 +85,7 @@ def settling_time(time, value, step_time, band, final_from):
     after = time >= step_time
     late = np.nonzero(outside & after)[0]
     if len(late) == 0:
-        return 0.0
+        raise MeasureError("value never leaves the band after the step, so no step was seen")
     last = late[-1]
     if last + 1 >= len(time):
         raise MeasureError("value has not settled by the end of the record")
@@ -91,12 +95,17 @@ def settling_time(time, value, step_time, band, final_from):
 def phase_margin(frequency, loop_gain):
     """Least phase margin in degrees over the unity-gain crossings of a complex return ratio.
 
-    The return ratio T is positive at low frequency for negative feedback; the margin at a
-    crossing is 180 degrees plus the phase of T there.
+    The return ratio T of a negative-feedback loop is positive real at low frequency, so the
+    sweep must start below the loop's first pole. The margin at a crossing is 180 degrees plus
+    the phase of T there, unwrapped from the lowest frequency.
     """
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is not above 1 at the lowest frequency")
+    start_phase = math.degrees(np.angle(loop_gain[0]))
+    if abs(start_phase) > LOW_FREQUENCY_PHASE_DEG:
+        raise MeasureError(f"return ratio is not positive real at the lowest frequency "
+                           f"(phase {start_phase:.1f} deg): positive feedback or a sweep that starts too high")
     log_magnitude = np.log(magnitude)
     crossings = np.nonzero(np.sign(log_magnitude[:-1]) != np.sign(log_magnitude[1:]))[0]
     if len(crossings) == 0:

@@ -112,3 +112,23 @@ def test_settle_takes_the_later_output():
     for copy_n, copy_p in ((fast, slow), (slow, fast)):
         result = buffer.settle_figures({"time": time, "copy_n": copy_n, "copy_p": copy_p}, 1e-6)
         assert result["time_us"] == pytest.approx(expected_slow, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [[25, -20] + [1] * 10, [-20, 25] + [1] * 10])
+def test_taps_worst_position_in_both_orders(errors):
+    assert buffer.tap_figures(*taps_tables(errors))["worst_pct"] == pytest.approx(25)
+
+
+def test_pm_codes_known_answer(tmp_path):
+    codes = [0, 1, 16, 4095]
+    expected = {}
+    for loop, second in (("n", (1e6, 0.4e6, 3e6)), ("p", (2e6, 3e6, 0.25e6)), ("d", (1e6, 1e6, 1e6))):
+        write_loop(tmp_path, loop, 0, 1000, 1e3, 5e6)
+        expected[loop] = {code: write_loop(tmp_path, loop, code, 1000, 1e3, pole)
+                          for code, pole in zip(codes[1:], second)}
+    result = buffer.pm_code_figures(tmp_path, codes)
+    assert result["n_worst_code"] == 16
+    assert result["n_min_deg"] == pytest.approx(expected["n"][16], abs=2.0)
+    assert result["p_worst_code"] == 4095
+    assert result["p_min_deg"] == pytest.approx(expected["p"][4095], abs=2.0)
+    assert result["dump_min_deg"] == pytest.approx(expected["d"][1], abs=2.0)

@@ -62,3 +62,14 @@ def test_oscillator_stopped():
     table["v(osc)"] = np.zeros_like(table["time"])
     with pytest.raises(waves.MeasureError):
         oscillator.oscillator_figures(table, VDD)
+
+
+def test_comparator_takes_the_larger_delay_when_it_comes_first():
+    time, ramp, trip = sawtooth(delay=1.5e-9)
+    earlier = np.roll(trip, -int(0.5e-9 / 0.05e-9))
+    second_start = np.argmax(time > 150e-9)
+    trip[second_start:] = earlier[second_start:]
+    result = oscillator.comparator_figures({"time": time, "v(ramp)": ramp, "v(trip)": trip}, VDD)
+    assert result["first_ns"] == pytest.approx(1.5, abs=0.05)
+    assert result["second_ns"] == pytest.approx(1.0, abs=0.05)
+    assert result["delay_ns"] == pytest.approx(1.5, abs=0.05)

@@ -33,3 +33,24 @@ def test_falling_step_is_negative():
 def test_garbled(bad):
     with pytest.raises(waves.MeasureError):
         trim.figures(bad)
+
+
+def test_falling_step_counts_by_magnitude():
+    current = 6.0 * 1.015 ** np.arange(64)
+    current[40:] *= 0.976 / 1.015
+    result = trim.figures(current)
+    assert result["step_max_pct"] == pytest.approx(2.4, abs=0.01)
+    assert result["step_max_code"] == 39
+    assert result["step_min_pct"] == pytest.approx(-2.4, abs=0.01)
+    assert result["step_min_code"] == 39
+
+
+@pytest.mark.parametrize("rise, fall, largest", [(1.026, 0.976, 2.6), (1.024, 0.974, 2.6)])
+def test_largest_step_in_both_orders(rise, fall, largest):
+    steps = np.full(63, 1.015)
+    steps[20] = rise
+    steps[45] = fall
+    current = 6.0 * np.concatenate(([1.0], np.cumprod(steps)))
+    result = trim.figures(current)
+    assert result["step_max_pct"] == pytest.approx(largest)
+    assert result["step_max_code"] == (20 if rise > 2 - fall else 45)

@@ -124,3 +124,42 @@ def test_tap_error():
     assert waves.tap_error_pct(10e-6 / 32, 10e-6, 8) == pytest.approx(-50)
     with pytest.raises(waves.MeasureError):
         waves.tap_error_pct(1e-6, 0, 4)
+
+
+def test_settling_time_without_a_step():
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(waves.MeasureError):
+        waves.settling_time(time, np.full_like(time, 16.0), 1e-6, 0.01, 9e-6)
+
+
+def two_pole_gain(frequency, sign=1.0):
+    s = 2j * math.pi * frequency
+    return sign * 1e5 / ((1 + s / (2 * math.pi * 10)) * (1 + s / (2 * math.pi * 1e6)))
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 9, 2000)
+    assert waves.phase_margin(frequency, two_pole_gain(frequency)) < 90
+    with pytest.raises(waves.MeasureError):
+        waves.phase_margin(frequency, two_pole_gain(frequency, sign=-1.0))
+
+
+def test_phase_margin_refuses_a_sweep_that_starts_past_the_pole():
+    frequency = np.logspace(2, 9, 2000)
+    with pytest.raises(waves.MeasureError):
+        waves.phase_margin(frequency, two_pole_gain(frequency))
+
+
+def three_crossings(phases_deg):
+    """Gain crossing 1 at 10 Hz, 100 Hz and 1 kHz, with the given phase at each crossing."""
+    frequency = np.logspace(-1, 4, 5001)
+    decade = np.log10(frequency)
+    log_magnitude = -(decade - 1) * (decade - 2) * (decade - 3)
+    phase = np.interp(decade, [-1, 1, 2, 3, 4], [0, *phases_deg, -170])
+    return frequency, 10 ** log_magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("phases", [(-130, -110, -100), (-100, -110, -130)])
+def test_phase_margin_worst_crossing_in_both_orders(phases):
+    frequency, gain = three_crossings(phases)
+    assert waves.phase_margin(frequency, gain) == pytest.approx(50, abs=0.2)

@@ -1,0 +1,22 @@
+"""Corner values read from the environment"""
+import pytest
+
+from measure import report, waves
+
+
+def test_environment_float(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert report.environment_float("SIGNOFF_VDD") == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("text", ["", "1.2 V", "1,2", "nokit"])
+def test_environment_float_garbled(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(waves.MeasureError):
+        report.environment_float("SIGNOFF_VDD")
+
+
+def test_environment_float_missing(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_MIM_SCALE", raising=False)
+    with pytest.raises(waves.MeasureError):
+        report.environment_float("SIGNOFF_MIM_SCALE")
