@@ -7,7 +7,7 @@ RTL := rtl/temtrim_cal.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/tem
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl test configurations check channel clean
+.PHONY: all sizing rtl test configurations check channel crossings clean
 
 all: sizing rtl
 
@@ -41,6 +41,15 @@ check: configurations test
 
 channel: all
 	signoff sim signoff/temtrim.toml channel --corner typical
+
+# run each block's shortest benches at the crossings, outside CI, and record the table, misses too
+CROSSING_CORNERS := slow_cold,slow_cold_high_supply,fast_hot_low_supply,slow_lowres_hot,slow_lowres_cold,fast_highres_cold,fast_highres_hot
+CROSSING_BENCHES := trim startup comparator oscillator pm taps
+crossings: all
+	-signoff sim -j $(JOBS) --out $(BUILD)/crossings benches/crossings.toml $(CROSSING_BENCHES) \
+		--corner $(CROSSING_CORNERS) --samples 0
+	$(PYTHON) benches/crossings_table.py $(BUILD)/crossings/spec --out doc/crossings.md \
+		--command "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0"
 
 clean:
 	rm -rf $(BUILD)
