@@ -5,9 +5,9 @@ JOBS ?= 2
 BUILD := build
 RTL := rtl/temtrim_cal.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/temtrim_cosim.sv
 
-.PHONY: all sizing rtl test check channel clean
+.PHONY: all sizing rtl layout plot test check channel clean
 
-all: sizing rtl
+all: sizing rtl layout
 
 sizing: $(BUILD)/sizing/mos.csv $(BUILD)/sizing/delay.csv
 
@@ -22,6 +22,15 @@ rtl: $(BUILD)/rtl/temtrim_cosim.vvp
 $(BUILD)/rtl/temtrim_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s temtrim_cosim $(RTL)
+
+layout: $(BUILD)/gds/temtrim_splitter.gds
+
+$(BUILD)/gds/temtrim_splitter.gds: layout/splitter.py layout/unit_device.py
+	$(PYTHON) layout/splitter.py --out $@
+
+# redraw the layout picture in doc/
+plot: layout
+	klayout -zz -rd gds=$(BUILD)/gds/temtrim_splitter.gds -rd png=doc/splitter_layout.png -r layout/plot.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import buffer, channel, oscillator, report, startup, trim, waves  # noqa: E402
+from measure import buffer, channel, oscillator, report, splitter, startup, trim, waves  # noqa: E402
 
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
 STEP_S = 1e-6
@@ -37,6 +37,7 @@ FIGURES = {
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),
     "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), STEP_S),
+    "splitter": lambda folder: splitter.figures(table(folder, "splitter")),
 }
 
 

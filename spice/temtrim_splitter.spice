@@ -87,32 +87,4 @@ xdump0 dump b0 rung0 vdd sg13_lv_pmos w={unit_w} l={unit_l} ; ladder unit, on at
 xterm_top term vgate n0 vdd sg13_lv_pmos w={unit_w} l={unit_l} ; ladder unit
 xterm_bottom dump vgate term vdd sg13_lv_pmos w={unit_w} l={unit_l} ; ladder unit
 
-* Wire loads
-Cwn0 n0 vdd 3f
-Cwn1 n1 vdd 3f
-Cwn2 n2 vdd 3f
-Cwn3 n3 vdd 3f
-Cwn4 n4 vdd 3f
-Cwn5 n5 vdd 3f
-Cwn6 n6 vdd 3f
-Cwn7 n7 vdd 3f
-Cwn8 n8 vdd 3f
-Cwn9 n9 vdd 3f
-Cwn10 n10 vdd 3f
-Cwrung0 rung0 vdd 2f
-Cwrung1 rung1 vdd 2f
-Cwrung2 rung2 vdd 2f
-Cwrung3 rung3 vdd 2f
-Cwrung4 rung4 vdd 2f
-Cwrung5 rung5 vdd 2f
-Cwrung6 rung6 vdd 2f
-Cwrung7 rung7 vdd 2f
-Cwrung8 rung8 vdd 2f
-Cwrung9 rung9 vdd 2f
-Cwrung10 rung10 vdd 2f
-Cwrung11 rung11 vdd 2f
-Cwterm term vdd 2f
-Cwout out vdd 20f
-Cwdump dump vdd 20f
-
 .ends temtrim_splitter
