@@ -7,9 +7,9 @@ RTL := rtl/temtrim_cal.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/tem
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl test configurations check channel crossings clean
+.PHONY: all sizing rtl layout plot test configurations check channel crossings clean
 
-all: sizing rtl
+all: sizing rtl layout
 
 sizing: $(BUILD)/sizing/mos.csv $(BUILD)/sizing/delay.csv
 
@@ -24,6 +24,15 @@ rtl: $(BUILD)/rtl/temtrim_cosim.vvp
 $(BUILD)/rtl/temtrim_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s temtrim_cosim $(RTL)
+
+layout: $(BUILD)/gds/temtrim_splitter.gds
+
+$(BUILD)/gds/temtrim_splitter.gds: layout/splitter.py layout/unit_device.py
+	$(PYTHON) layout/splitter.py --out $@
+
+# redraw the layout picture in doc/
+plot: layout
+	klayout -zz -rd gds=$(BUILD)/gds/temtrim_splitter.gds -rd png=doc/splitter_layout.png -r layout/plot.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
