@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import buffer, channel, oscillator, report, startup, trim, waves  # noqa: E402
 
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
-STEP_S = 1e-6
+UP_STEP_S = 1e-6
+DOWN_STEP_S = 7e-6
 
 
 def table(folder, name):
@@ -34,9 +35,10 @@ FIGURES = {
     "oscillator": lambda folder: oscillator.oscillator_figures(
         table(folder, "oscillator"), report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
-    "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES),
+    "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),
-    "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), STEP_S),
+    "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), UP_STEP_S, DOWN_STEP_S),
+    "copy": lambda folder: buffer.copy_figures(table(folder, "copy")),
 }
 
 

@@ -1,9 +1,9 @@
-Bias settling after a code step from 1/16 to full scale
+Bias settling after code steps from 1/16 to full scale and back
 
 .include benches/master_fixture.inc
 
-* Step every bit but bit 8 at 1 us with 100 ps edges, through kit buffers and inverters
-Vstep step 0 pwl(0 0 1u 0 1.0001u {vdd})
+* Step every bit but bit 8 up at 1 us and back at 7 us with 100 ps edges, through kit buffers and inverters
+Vstep step 0 pwl(0 0 1u 0 1.0001u {vdd} 7u {vdd} 7.0001u 0)
 Xstep_buffer code_step step vdd 0 sg13g2_buf_1
 Xhold_buffer code8 high vdd 0 sg13g2_buf_1
 Xdrive_n0 b0_n code_step vdd 0 sg13g2_inv_1
@@ -41,7 +41,7 @@ Cload_n vbn 0 10p
 Cload_p vbp 0 10p
 Xcopy_n copy_n vbn 0 0 sg13_lv_nmos w=6u l=8u
 Rcopy_n copy_n level_n 1k
-Vlevel_n level_n 0 0.3
+Vlevel_n level_n 0 0.33
 Xcopy_p copy_p vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4
 Rcopy_p copy_p level_p 1k
 Vlevel_p level_p 0 {vdd-0.37}
@@ -50,8 +50,9 @@ Vlevel_p level_p 0 {vdd-0.37}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @n.xcopy_n.nsg13_lv_nmos[ids] @n.xcopy_p.nsg13_lv_pmos[ids]
-tran 2n 9u
+save v(vdd) i(visplit) @n.xcopy_n.nsg13_lv_nmos[ids] @n.xcopy_p.nsg13_lv_pmos[ids]
+.include benches/calibrate.ctl
+tran 2n 13u
 let copy_n = abs(@n.xcopy_n.nsg13_lv_nmos[ids])
 let copy_p = abs(@n.xcopy_p.nsg13_lv_pmos[ids])
 wrdata settle.txt copy_n copy_p

@@ -1,14 +1,27 @@
 * Temtrim dual active-mirror bias buffer
 .subckt temtrim_buffer vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p
 
-* Every amplifier tail follows the output current, so each loop keeps its shape from 2.4 nA to 10 uA.
-* A capacitor from each force node to its gate makes the mirror a diode at high frequency, and the
-* loop crosses over at G_amp/C_ff with the second pole at gm/C_load. The ratio of the two stays fixed
-* over the codes because G_amp, gm and the tail all scale with the current.
+* Each loop closes its fast path through a capacitor from the force node into the low-impedance
+* diode on the reference side of a symmetric amplifier, whose mirrors return 8 (n) or 4 (p) times
+* that current to the bias line. The 10 pF line then settles at about 8 gm/C instead of gm/C, and
+* no slew on the line couples back into the force node. The amplifier tail follows the output
+* current up to a cap reached above the 1/16 code, so the loop keeps its shape at the low codes
+* and does not speed up past its second pole at full scale.
 
 * References
-xbias_n ibias_n ibias_n vss vss sg13_lv_nmos w=6u l=2u ; 5 uA at W/L 3 puts nforce near 0.3 V
+xbias_n ibias_n ibias_n vss vss sg13_lv_nmos w=6u l=2u ; 5 uA at W/L 3, bias for the limiters and comparators
 xbias_p ibias_p ibias_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; 5 uA puts pforce near vdd - 0.37 V, 10 um fingers
+
+* Force level
+* The replica runs at the force device's full-scale density and the follower subtracts about one
+* threshold, so nref follows the force device's saturation voltage over corners. The margin is
+* kept small (14 mV at fast_hot, 118 mV at slow_cold) because a higher level moves the ladder's
+* low taps at fast_hot.
+xfl_src nfull ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
+xfl_rep nfull nfull vss vss sg13_lv_nmos w=0.6u l=8u ; 1/10 of xnforce at 1/10 of full scale
+xfl_follow vdd nfull nref vss sg13_lv_nmos w=1u l=8u ; L of the replica, so the threshold cancels
+xfl_sink nref ibias_n vss vss sg13_lv_nmos w=1.8u l=2u ; 1.5 uA, 1 uA of it from xcas_top
+xnref_cap nref vss cap_cmim w=36u l=36u ; 2 pF, holds nref against the amplifiers' gate coupling
 
 * Floor bias
 * Keep a 0.05 nA floor in each scaled tail so that the all-off state is no operating point.
@@ -19,53 +32,95 @@ xfloor_damp tailref_d floor_n vss vss sg13_lv_nmos w=0.15u l=4u ; 1/530 of the d
 xfloor_pamp ptail floor_n vss vss sg13_lv_nmos w=0.15u l=1u ; 1/130 of the diode
 
 * n mirror
-xnforce nforce vbn vss vss sg13_lv_nmos w=6u l=8u ; W/L 0.75 keeps 2.4 nA above 0 V gate at fast_hot, gm near 60 uS at 10 uA
-xnff nforce nffr cap_cmim w=32u l=32u ; 1.5 pF, crossover G_amp/C_ff
-xnffr nffr vbn vss rppd w=0.5u l=240u ; 122 k, left-half-plane zero near the crossover at full scale
-xnin_a nload nsense ntail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
-xnin_b vbn ibias_n ntail vdd sg13_lv_pmos w=10u l=1u ; matches xnin_a
-xnload_a nload nload vss vss sg13_lv_nmos w=2u l=8u ; 1/3 of xnforce in W/L, carries the boosted tail with the input pair saturated
-xnload_b vbn nload vss vss sg13_lv_nmos w=2u l=8u ; matches xnload_a
-xntail ntail tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; 1:1 with xntailref
+xnforce nforce vbn vss vss sg13_lv_nmos w=6u l=8u ; W/L 0.75 keeps 2.4 nA above 0 V gate at typical, gm near 60 uS at 10 uA
+xnff nforce nd2 cap_cmim w=45u l=45u ; 3 pF, sets the crossover at G_amp/(8 C_ff)
+
+* n amplifier tail
+xntailcopy ntailcopy vbn vss vss sg13_lv_nmos w=6u l=8u ; copy of xnforce, tail equal to the output current
+xntaillim tailref_n ibias_n ntailcopy vss sg13_lv_nmos w=4u l=4u ; caps the tail near 1.5 uA, reached above 1/16
 xntailref tailref_n tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; tail reference diode
-xntaillim tailref_n ibias_n ntailcopy vss sg13_lv_nmos w=1u l=4u ; caps the scaled tail
-xntailcopy ntailcopy vbn vss vss sg13_lv_nmos w=0.15u l=8u ; 1/40 of xnforce, tail I/40
+xntail ntail tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; 1:1 with xntailref
+
+* n amplifier
+xnin_a nd1 nsense ntail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
+xnin_b nd2 nref ntail vdd sg13_lv_pmos w=10u l=1u ; matches xnin_a
+xndcopy ndcopy vbn vss vss sg13_lv_nmos w=1.5u l=8u ; I/4
+xndlim ndref ibias_n ndcopy vss sg13_lv_nmos w=1u l=4u ; caps the diode bias near 0.4 uA
+xndref ndref ndref vdd vdd sg13_lv_pmos w=2u l=2u ; diode bias reference
+xnd1bias nd1 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; I/8, keeps the diodes fast at full scale
+xnd2bias nd2 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; matches xnd1bias
+xnd1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=2u ; L 2 um for a low drain sensitivity, since xnsink sits on vbn
+xnd2 nd2 nd2 vss vss sg13_lv_nmos w=2u l=1u ; takes the capacitor current, L 1 um keeps this node fast at full scale
+xnsink vbn nd1 vss vss sg13_lv_nmos w=2u l=2u m=8 ; 8 copies of xnd1
+xncross ncross nd2 vss vss sg13_lv_nmos w=2u l=1u m=8 ; 8 copies of xnd2
+xncross_cas nd3 nlevel ncross vss sg13_lv_nmos w=1u l=1u ; holds ncross a little above vbn, like xnsink's drain
+xnlevel vss vbn nlevel vdd sg13_lv_pmos w=8u l=1u ; vbn shifted up for the cascode gate
+xnlevel_src nlevel ibias_p vdd vdd sg13_lv_pmos w=2u l=1u ; 0.25 uA
+xnd3 nd3 nd3 vdd vdd sg13_lv_pmos w=4u l=1u ; output source reference
+xnsrc nsrc nd3 vdd vdd sg13_lv_pmos w=4.2u l=1u ; 5 % above xnd3, trims the mirrors' drain mismatch at 1/16 and full scale
+xnsrc_cas vbn ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain near xnd3's
 
 * n slew boost
-* The comparator adds tail current only when nsense is more than about 30 mV from ibias_n, so the
+* The comparator adds tail current only when nsense is more than about 30 mV from nref, so the
 * small-signal loop keeps its scaled tail. Its outputs are PMOS gates because the kit's NMOS
 * conducts up to 25 nA per square at 0 V gate when hot, which would swamp the low codes.
 xnsc_tail nsc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
 xnsc_refn nsc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
 xnsc_refp nsc_refp nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
-xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion, low VGS under the 0.3 V input
-xnsc_b nsc_b ibias_n nsc_tail vss sg13_lv_nmos w=8u l=1u ; matches xnsc_a
+xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion, low VGS under the input
+xnsc_b nsc_b nref nsc_tail vss sg13_lv_nmos w=8u l=1u ; matches xnsc_a
 xnsc_srca nsc_a nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail against each side
 xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; matches xnsc_srca
 xnsc_da nsc_a nsc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
 xnsc_db nsc_b nsc_b vdd vdd sg13_lv_pmos w=0.15u l=2u ; matches xnsc_da
-xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ng=4 ; boost limit 3 uA, 6 um fingers
-xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=24u l=1u ng=4 ; 320 times xnsc_da
-xnboost_b ntail nsc_b nboost_lim vdd sg13_lv_pmos w=24u l=1u ng=4 ; matches xnboost_a
+xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=5u l=1u ; boost limit 0.6 uA, 8 times that at vbn
+xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xnsc_da, little off-state leakage
+xnboost_b ntail nsc_b nboost_lim vdd sg13_lv_pmos w=2u l=1u ; matches xnboost_a
 
 * Cascode bias
 xcas_src vcas ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
-xcas_top vcas vcas vcas_mid vss sg13_lv_nmos w=0.6u l=2u ; 1/10 of xpcas in W/L at 1/10 of full scale
-xcas_bottom vcas_mid vcas_mid vss vss sg13_lv_nmos w=1.2u l=2u ; density of xbias_n, so pcas sits near nforce
+xcas_top vcas vcas nref vss sg13_lv_nmos w=0.6u l=2u ; density of xpcas at full scale, so pcas sits at the force level
 
 * p mirror input
 xpcopy pcas vbn vss vss sg13_lv_nmos w=6u l=8u ; matches xnforce
-xpcas pforce vcas pcas vss sg13_lv_nmos w=6u l=2u ; holds the copy's drain near nforce at full scale
+xpcas pforce vcas pcas vss sg13_lv_nmos w=6u l=2u ; holds the copy's drain at the force level at full scale
 
 * p mirror
 xpforce pforce vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 ; gm/ID 10 at 10 uA, 144 um2 for 1 % at 3 sigma
-xpff vbp pffr cap_cmim w=32u l=32u ; 1.5 pF, crossover G_amp/C_ff
-xpffr pffr pforce vss rppd w=0.5u l=120u ; 61 k, zero near the crossover at full scale
-xpin_a pload psense ptail vss sg13_lv_nmos w=10u l=1u ; weak inversion at every code
-xpin_b vbp ibias_p ptail vss sg13_lv_nmos w=10u l=1u ; matches xpin_a
-xpload_a pload pload vdd vdd sg13_lv_pmos w=3u l=4u ; 1/12 of xpforce, so pload sits at vbp
-xpload_b vbp pload vdd vdd sg13_lv_pmos w=3u l=4u ; matches xpload_a
-xptail ptail vbn vss vss sg13_lv_nmos w=0.6u l=8u ; 1/10 of xpcopy, tail I/10 from the n side
+xpff pforce pd2 cap_cmim w=45u l=45u ; 3 pF, sets the crossover at G_amp/(4 C_ff)
+
+* p amplifier tail
+xptaillim ptail ibias_n ptailcopy vss sg13_lv_nmos w=4u l=4u ; caps the tail near 1.5 uA
+xptail ptailcopy vbn vss vss sg13_lv_nmos w=6u l=8u ; copy of xnforce, tail equal to the output current
+
+* p amplifier
+xpin_a pd1 psense ptail vss sg13_lv_nmos w=10u l=1u ; weak inversion at every code
+xpin_b pd2 ibias_p ptail vss sg13_lv_nmos w=10u l=1u ; matches xpin_a
+xpd1bias pd1copy vbn vss vss sg13_lv_nmos w=3u l=8u ; I/2
+xpd1lim pd1 ibias_n pd1copy vss sg13_lv_nmos w=0.5u l=4u ; caps the diode bias near 0.2 uA
+xpd2bias pd2copy vbn vss vss sg13_lv_nmos w=3u l=8u ; matches xpd1bias
+xpd2lim pd2 ibias_n pd2copy vss sg13_lv_nmos w=0.5u l=4u ; matches xpd1lim
+xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ; amplifier diode, short for a fast node
+xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u ; matches xpd1, takes the capacitor current
+xpsrc vbp pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd1
+xpcross pcross pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd2
+xpcross_cas pd3 ibias_n pcross vdd sg13_lv_pmos w=8u l=0.5u ; holds xpcross's drain near xpd2's
+xpd3 pd3 pd3 vss vss sg13_lv_nmos w=4u l=2u ; output sink reference
+xpsink psink pd3 vss vss sg13_lv_nmos w=4u l=2u ; 1:1 with xpd3
+xpsink_cas vbp ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain near xpd3's
+
+* p slew boost
+* Pulls vbp up while psense is more than about 30 mV above ibias_p, after a falling code step. The
+* rising step needs none, because the diode bias follows vbn up first.
+xpsc_tail psc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
+xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
+xpsc_refp psc_refp psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
+xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion
+xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=8u l=1u ; matches xpsc_a
+xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail
+xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
+xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ; boost limit 3 uA
+xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
 
 * Dump sink
 xdkeep dforce ibias_p vdd vdd sg13_lv_pmos w=0.4u l=1u ; 50 nA keeps xdforce above its 0 V leakage at full scale
@@ -73,7 +128,7 @@ xdforce dforce vgd vss vss sg13_lv_nmos w=4u l=8u ; W/L 0.5, 50 nA above 0 V gat
 xdff dforce dffr cap_cmim w=35u l=35u ; 1.8 pF, crossover G_amp/C_ff
 xdffr dffr vgd vss rppd w=0.5u l=20u ; 10 k, zero near the crossover at code 0
 xdin_a dload dsense dtail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
-xdin_b vgd ibias_n dtail vdd sg13_lv_pmos w=10u l=1u ; tracks the n mirror reference
+xdin_b vgd nref dtail vdd sg13_lv_pmos w=10u l=1u ; same force level as the n mirror
 xdload_a dload dload vss vss sg13_lv_nmos w=0.5u l=8u ; 1/8 of xdforce
 xdload_b vgd dload vss vss sg13_lv_nmos w=0.5u l=8u ; matches xdload_a
 xdtail dtail tailref_d vdd vdd sg13_lv_pmos w=8u l=2u ; 4:1 with xdtailref
@@ -82,7 +137,14 @@ xdtaillim tailref_d ibias_n dtailcopy vss sg13_lv_nmos w=1u l=2u ; caps the tail
 xdtailcopy dtailcopy vgd vss vss sg13_lv_nmos w=0.25u l=8u ; 1/16 of xdforce, tail I/4
 
 * Wire loads
-Cwnload nload vss 2f
+Cwnref nref vss 5f
+Cwnfull nfull vss 2f
+Cwnd1 nd1 vss 2f
+Cwnd2 nd2 vss 2f
+Cwnd3 nd3 vss 2f
+Cwncross ncross vss 2f
+Cwnlevel nlevel vss 2f
+Cwndref ndref vss 2f
 Cwntail ntail vss 3f
 Cwtailref_n tailref_n vss 2f
 Cwnsc_a nsc_a vss 2f
@@ -90,8 +152,12 @@ Cwnsc_b nsc_b vss 2f
 Cwnboost nboost_lim vss 3f
 Cwpcas pcas vss 3f
 Cwvcas vcas vss 2f
-Cwpload pload vss 2f
+Cwpd1 pd1 vss 2f
+Cwpd2 pd2 vss 2f
+Cwpd3 pd3 vss 2f
 Cwptail ptail vss 3f
+Cwpsc_a psc_a vss 2f
+Cwpboost pboost_lim vss 3f
 Cwvgd vgd vss 3f
 Cwdload dload vss 2f
 Cwdtail dtail vss 3f

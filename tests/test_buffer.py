@@ -40,7 +40,7 @@ def test_pm_codes_worst_in_both_orders(tmp_path):
     write_loop(tmp_path, "p", 2, 1000, 1e3, 0.2e6)
     write_loop(tmp_path, "d", 1, 1000, 1e3, 1e6)
     write_loop(tmp_path, "d", 2, 1000, 1e3, 1e6)
-    result = buffer.pm_code_figures(tmp_path, codes)
+    result = buffer.pm_code_figures(tmp_path, codes, write_levels(tmp_path, {0: 0.0, 1: 0.1, 2: 0.2}))
     assert result["n_worst_code"] == 1
     assert result["p_worst_code"] == 2
     assert result["n_min_deg"] == pytest.approx(result["p_min_deg"])
@@ -50,7 +50,7 @@ def test_pm_codes_loop_without_crossing(tmp_path):
     for loop in "npd":
         write_loop(tmp_path, loop, 0, 1000, 1e3, 1e6)
         write_loop(tmp_path, loop, 1, 0.5, 1e3, 1e6)
-    result = buffer.pm_code_figures(tmp_path, [0, 1])
+    result = buffer.pm_code_figures(tmp_path, [0, 1], write_levels(tmp_path, {0: 0.0, 1: 0.1}))
     assert "n_min_deg" not in result
     assert result["n_failed_codes"] == 1
     assert result["d_failed_codes"] == 1
@@ -103,12 +103,139 @@ def test_taps_missing_tap():
         buffer.tap_figures(*tables)
 
 
-def test_settle_takes_the_later_output():
-    time = np.linspace(0, 9e-6, 9001)
-    after = np.clip(time - 1e-6, 0, None)
-    fast = np.where(time < 1e-6, 1.0, 16 - 15 * np.exp(-after / 0.3e-6))
-    slow = np.where(time < 1e-6, 1.0, 16 - 15 * np.exp(-after / 0.6e-6))
-    expected_slow = 0.6 * math.log(15 / 0.16)
+def write_levels(folder, gates):
+    codes = sorted(gates)
+    lines = [" level_code force_level reference_level gate_level"]
+    lines += [f" {code:.8e} 3.0e-01 3.0e-01 {gates[code]:.8e}" for code in codes]
+    (folder / "pm_levels.txt").write_text("\n".join(lines) + "\n")
+    return waves.read_wrdata(folder / "pm_levels.txt")
+
+
+def test_unreachable_codes_counted_not_judged(tmp_path):
+    print("buffer: codes whose force gate sits at vss get no margin")
+    codes = [0, 1, 2, 4]
+    for loop in "npd":
+        for code in codes:
+            write_loop(tmp_path, loop, code, 1000, 1e3, 1e6)
+    write_loop(tmp_path, "n", 1, 0.5, 1e3, 1e6)
+    write_loop(tmp_path, "n", 2, 1000, 1e3, 0.05e6)
+    levels = write_levels(tmp_path, {0: 0.0, 1: 0.001, 2: 0.004, 4: 0.05})
+    result = buffer.pm_code_figures(tmp_path, codes, levels)
+    assert result["unreachable_codes"] == 2
+    assert result["n_worst_code"] == 4
+    assert result["p_worst_code"] == 4
+    assert "n_failed_codes" not in result
+    assert result["d_worst_code"] in codes
+
+
+def test_reachable_code_without_margin_still_fails(tmp_path):
+    print("buffer: a reachable code with no crossing leaves the loop without a figure")
+    codes = [0, 1, 2]
+    for loop in "npd":
+        for code in codes:
+            write_loop(tmp_path, loop, code, 1000, 1e3, 1e6)
+    write_loop(tmp_path, "n", 2, 0.5, 1e3, 1e6)
+    levels = write_levels(tmp_path, {0: 0.0, 1: 0.02, 2: 0.03})
+    result = buffer.pm_code_figures(tmp_path, codes, levels)
+    assert result["unreachable_codes"] == 0
+    assert "n_min_deg" not in result
+    assert result["n_failed_codes"] == 1
+
+
+def test_pm_codes_missing_level(tmp_path):
+    print("buffer: a code without its operating point fails")
+    for loop in "npd":
+        write_loop(tmp_path, loop, 0, 1000, 1e3, 1e6)
+        write_loop(tmp_path, loop, 1, 1000, 1e3, 1e6)
+    levels = write_levels(tmp_path, {0: 0.0})
+    with pytest.raises(waves.MeasureError):
+        buffer.pm_code_figures(tmp_path, [0, 1], levels)
+
+
+def two_steps(up_tau, down_tau, overshoot=0.0, low=1.0, high=16.0):
+    time = np.linspace(0, 13e-6, 13001)
+    value = np.full_like(time, low)
+    up = (time >= 1e-6) & (time < 7e-6)
+    after_up = time[up] - 1e-6
+    value[up] = high - (high - low) * np.exp(-after_up / up_tau)
+    value[up] += overshoot * high * np.exp(-after_up / up_tau) * np.sin(after_up / up_tau)
+    down = time >= 7e-6
+    after_down = time[down] - 7e-6
+    value[down] = low + (high - low) * np.exp(-after_down / down_tau)
+    return time, value
+
+
+def test_settle_up_and_down_known_answer():
+    print("buffer: exponential steps up and down give their settling times")
+    time, fast = two_steps(0.2e-6, 0.3e-6)
+    _, slow = two_steps(0.4e-6, 0.5e-6)
     for copy_n, copy_p in ((fast, slow), (slow, fast)):
-        result = buffer.settle_figures({"time": time, "copy_n": copy_n, "copy_p": copy_p}, 1e-6)
-        assert result["time_us"] == pytest.approx(expected_slow, rel=0.01)
+        result = buffer.settle_figures({"time": time, "copy_n": copy_n, "copy_p": copy_p}, 1e-6, 7e-6)
+        assert result["time_us"] == pytest.approx(0.4 * math.log(15 / 0.16), rel=0.02)
+        assert result["down_time_us"] == pytest.approx(0.5 * math.log(15 / 0.01), rel=0.02)
+        assert result["overshoot_pct"] == pytest.approx(0, abs=1e-3)
+        assert result["down_overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_settle_overshoot_known_answer():
+    print("buffer: a ringing step reports its overshoot in percent of the final value")
+    time, ringing = two_steps(0.2e-6, 0.3e-6, overshoot=3.0)
+    _, plain = two_steps(0.2e-6, 0.3e-6)
+    result = buffer.settle_figures({"time": time, "copy_n": ringing, "copy_p": plain}, 1e-6, 7e-6)
+    after = (time > 1e-6) & (time < 7e-6)
+    expected = 100 * (ringing[after].max() / 16 - 1)
+    assert expected > 5
+    assert result["overshoot_pct"] == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_without_step_fails():
+    print("buffer: a copy that never steps fails")
+    time, value = two_steps(0.2e-6, 0.3e-6)
+    flat = np.ones_like(time)
+    with pytest.raises(waves.MeasureError):
+        buffer.settle_figures({"time": time, "copy_n": value, "copy_p": flat}, 1e-6, 7e-6)
+
+
+def test_settle_short_record_fails():
+    print("buffer: a record that ends before the down step fails")
+    time, value = two_steps(0.2e-6, 0.3e-6)
+    keep = time < 6e-6
+    table = {"time": time[keep], "copy_n": value[keep], "copy_p": value[keep]}
+    with pytest.raises(waves.MeasureError):
+        buffer.settle_figures(table, 1e-6, 7e-6)
+
+
+def copy_table(n_errors, p_errors, force=0.33):
+    output = np.full(4, 10e-6)
+    return {"drain_case": np.arange(4.0), "drain_v": np.array([0.3, 0.6, 0.9, force]),
+            "drain_p_v": np.array([0.3, 0.6, 0.9, 0.39]), "output_current": output,
+            "copy_n_current": output * (1 + np.array(n_errors) / 100),
+            "copy_p_current": output * (1 + np.array(p_errors) / 100)}
+
+
+def test_copy_known_answer():
+    print("buffer: copy errors at each drain against the splitter output")
+    result = buffer.copy_figures(copy_table([-1, 4, 7.5, 0.2], [0.5, -2, 3, -0.7]))
+    assert result["n_copy_03_pct"] == pytest.approx(-1)
+    assert result["n_copy_09_pct"] == pytest.approx(7.5)
+    assert result["n_copy_force_pct"] == pytest.approx(0.2)
+    assert result["p_copy_06_pct"] == pytest.approx(-2)
+    assert result["p_copy_force_pct"] == pytest.approx(-0.7)
+    assert result["force_level_mv"] == pytest.approx(330)
+    assert result["p_force_level_mv"] == pytest.approx(390)
+
+
+def test_copy_garbled_cases_fail():
+    print("buffer: copy tables with a missing or misplaced drain fail")
+    table = copy_table([0] * 4, [0] * 4)
+    short = {name: column[:3] for name, column in table.items()}
+    with pytest.raises(waves.MeasureError):
+        buffer.copy_figures(short)
+    swapped = copy_table([0] * 4, [0] * 4)
+    swapped["drain_v"] = np.array([0.6, 0.3, 0.9, 0.33])
+    with pytest.raises(waves.MeasureError):
+        buffer.copy_figures(swapped)
+    dead = copy_table([0] * 4, [0] * 4)
+    dead["output_current"] = np.zeros(4)
+    with pytest.raises(waves.MeasureError):
+        buffer.copy_figures(dead)
