@@ -2,6 +2,9 @@
 * The search runs on the master fixture's trim sources and leaves them at the code whose
 * splitter input current is nearest 10 uA times the corner's MIM factor.
 
+* Save the search's own vectors, because a decision on a vector that was not saved only logs an
+* error and leaves the trim where it was.
+save v(vdd) i(visplit)
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -51,4 +54,8 @@ foreach k 0 1 2 3 4 5
   let level = floor($best_code / 2^$k) % 2 * $supply
   alter vtrim$k dc = $&level
 end
+op
+let master_ua = 1e6 * abs(i(visplit))
 echo "trim_code = $best_code"
+echo "master_ua = $&master_ua"
+destroy
