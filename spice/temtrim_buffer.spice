@@ -13,14 +13,11 @@ xbias_n ibias_n ibias_n vss vss sg13_lv_nmos w=6u l=2u ; 5 uA at W/L 3, bias for
 xbias_p ibias_p ibias_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; 5 uA puts pforce near vdd - 0.37 V, 10 um fingers
 
 * Force level
-* The replica runs at the force device's full-scale density and the follower subtracts about one
-* threshold, so nref follows the force device's saturation voltage over corners. The margin is
-* kept small (14 mV at fast_hot, 118 mV at slow_cold) because a higher level moves the ladder's
-* low taps at fast_hot.
-xfl_src nfull ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
-xfl_rep nfull nfull vss vss sg13_lv_nmos w=0.6u l=8u ; 1/10 of xnforce at 1/10 of full scale
-xfl_follow vdd nfull nref vss sg13_lv_nmos w=1u l=8u ; L of the replica, so the threshold cancels
-xfl_sink nref ibias_n vss vss sg13_lv_nmos w=1.8u l=2u ; 1.5 uA, 1 uA of it from xcas_top
+* A diode at a fixed current sets nref near 0.3 V. Its VGS falls at the fast and hot corners, where
+* the ladder's last devices need out low, so the n force device sits about 30 mV into triode at
+* fast_hot. A user copy with its drain at nref still matches (copy testbench).
+xfl_src nref ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
+xfl_diode nref nref vss vss sg13_lv_nmos w=2.4u l=2u ; 2 uA with xcas_top's 1 uA at the density of the old ibias_n reference, 5 um2 for 2 mV sigma
 xnref_cap nref vss cap_cmim w=36u l=36u ; 2 pF, holds nref against the amplifiers' gate coupling
 
 * Floor bias
@@ -138,7 +135,6 @@ xdtailcopy dtailcopy vgd vss vss sg13_lv_nmos w=0.25u l=8u ; 1/16 of xdforce, ta
 
 * Wire loads
 Cwnref nref vss 5f
-Cwnfull nfull vss 2f
 Cwnd1 nd1 vss 2f
 Cwnd2 nd2 vss 2f
 Cwnd3 nd3 vss 2f
