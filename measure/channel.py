@@ -59,4 +59,12 @@ def figures(table, vdd, mim_scale):
         "iosc_drain_mv": 1e3 * dosc,
         "drain_difference_mv": 1e3 * (dosc - isplit),
         "out_dump_full_mv": 1e3 * waves.mean_between(time, out_dump, time[-1] - AVERAGE_S, time[-1]),
+        "timepoints": timepoints(time),
     }
+
+
+def timepoints(time):
+    """Accepted timepoints of the run: the rows of a wrdata file that holds every point."""
+    if len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise waves.MeasureError("time is not strictly increasing: the record was interpolated or garbled")
+    return len(time)

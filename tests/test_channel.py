@@ -77,3 +77,16 @@ def test_missing_node():
     del table["v(xchannel.dump)"]
     with pytest.raises(waves.MeasureError):
         channel.figures(table, VDD, 1.0)
+
+
+def test_timepoints_count_every_row():
+    table = record()
+    assert channel.figures(table, VDD, 1.0)["timepoints"] == 64001
+    assert channel.timepoints(np.array([0.0, 1e-9, 3e-9])) == 3
+
+
+def test_timepoints_refuse_a_garbled_time_axis():
+    with pytest.raises(waves.MeasureError):
+        channel.timepoints(np.array([0.0, 2e-9, 1e-9]))
+    with pytest.raises(waves.MeasureError):
+        channel.timepoints(np.array([0.0]))
