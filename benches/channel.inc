@@ -5,7 +5,9 @@
 .param ncopy_w=6u ncopy_l=8u
 
 * bridges into and out of the logic
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* The input bridges wait 200 ps, so the breakpoint that each edge forces falls after the
+* oscillator's fast edges. With 10 ps the transient stopped at a trip with 'timestep too small'.
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=200p fall_delay=200p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * bench supply for the drivers outside the channel

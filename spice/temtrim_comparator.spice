@@ -30,6 +30,8 @@ xmp_clamp_up amplified amplified sum sum sg13_lv_pmos w=0.15u l=0.13u ; minimum 
 xmp_clamp_down sum sum amplified amplified sg13_lv_pmos w=0.15u l=0.13u ; reverse clamp
 
 * Gain inverters
+* There is no release hysteresis. Its switch on the summing node made the transient stop with
+* 'timestep too small' at the trips, and the ramp cell's stretch rides out a short release.
 xmn_gain_first gain_first amplified vss vss sg13_lv_nmos w=0.15u l=0.13u ; same 1:12 ratio as the amplifier, threshold near its output at balance
 xmp_gain_first gain_first amplified vdd vdd sg13_lv_pmos w=1.8u l=0.13u ; short L for speed
 xmn_gain_second gain_second gain_first vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
