@@ -28,7 +28,7 @@ Xload osc_n osc vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(ramp) v(ref) v(trip)
-tran 20n 2.6u
+tran 5n 2.6u
 
 * Take the ramp at the first trip against the reference at that moment. At 0.21 mV/ns the
 * comparator delay adds about 0.3 mV, which is left in the figure.
