@@ -31,14 +31,14 @@ Ain [code_in code_in code_in code_in code_in code_in code_in code_in code_in cod
 + [din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 dlatch dosc drst dclk] to_logic
 Alogic [din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 dlatch dosc drst dclk]
 + [dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dchop] calibration
++ ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] calibration
 Aout [dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dchop]
++ ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
 + [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ done osc_run osc_en trim5 trim4 trim3 trim2 trim1 trim0 chop] from_logic
++ done osc_run osc_en trim5 trim4 trim3 trim2 trim1 trim0] from_logic
 
 * channel
-Xchannel vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run chop osc_clk
+Xchannel vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vbn vbp temtrim_analog
 
 * bias lines and the output copy on vbn

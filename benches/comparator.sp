@@ -22,11 +22,8 @@ Cref ref 0 1p
 Vrun run_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
-* Hold the chopper in its plain state through a kit buffer
-Xchop chop 0 vdd 0 sg13g2_buf_1
-
 Xramp vdd 0 ichg ramp trip osc run temtrim_ramp
-Xcomparator vdd 0 ramp ref trip icomp chop temtrim_comparator
+Xcomparator vdd 0 ramp ref trip icomp temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control

@@ -26,11 +26,8 @@ Vrun run_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
 * Load the clock with a kit inverter
-* Hold the chopper in its plain state through a kit buffer
-Xchop chop 0 vdd 0 sg13g2_buf_1
-
 Xramp vdd_ramp 0 ichg ramp trip osc run temtrim_ramp
-Xcomparator vdd_comp 0 ramp ref trip icomp chop temtrim_comparator
+Xcomparator vdd_comp 0 ramp ref trip icomp temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control

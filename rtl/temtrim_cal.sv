@@ -13,7 +13,6 @@ module temtrim_cal #(
     output logic [5:0] trim,
     output logic       osc_en,
     output logic       osc_run,
-    output logic       chop,
     output logic       done
 );
 
@@ -60,13 +59,6 @@ module temtrim_cal #(
         else             gray <= gray_next;
 
     assign count = gray_to_binary(gray);
-
-    // swap the comparator inputs at each trip
-    // The swap comes while the ramp is discharged, so every period sees one threshold and the
-    // offset alternates in sign. Clearing with the counter starts each window in the same state.
-    always_ff @(posedge osc or posedge count_clear)
-        if (count_clear) chop <= 1'b0;
-        else             chop <= ~chop;
 
     // sequence the search
     always_ff @(posedge clk or posedge run_n)

@@ -14,13 +14,12 @@ module temtrim_logic #(
     output logic [5:0]  trim,
     output logic        osc_en,
     output logic        osc_run,
-    output logic        chop,
     output logic        done,
     output logic [11:0] code
 );
 
     temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) calibration (
-        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done
+        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done
     );
 
     temtrim_code_latch code_latch (.latch, .code_in, .code);

@@ -1,6 +1,6 @@
 * Temtrim analog channel
 
-.subckt temtrim_analog vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run chop osc_clk
+.subckt temtrim_analog vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vbn vbp
 
 * trim and oscillator control from the logic
@@ -12,7 +12,6 @@ Xtrim4 trim4_a trim4 vdd vss sg13g2_buf_1
 Xtrim5 trim5_a trim5 vdd vss sg13g2_buf_1
 Xoscen osc_en_a osc_en vdd vss sg13g2_buf_1
 Xoscrun osc_run_a osc_run vdd vss sg13g2_buf_1
-Xchop chop_a chop vdd vss sg13g2_buf_1
 
 * splitter switch drives from the latched code
 Xcoden0 b0_n code0 vdd vss sg13g2_inv_1
@@ -49,7 +48,7 @@ Xbuffer vdd vss out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_
 
 * oscillator
 Xramp vdd vss iosc ramp trip osc osc_run_a temtrim_ramp
-Xcomparator vdd vss ramp vref trip icomp chop_a temtrim_comparator
+Xcomparator vdd vss ramp vref trip icomp temtrim_comparator
 Xoscout osc_clk osc vdd vss sg13g2_buf_1
 
 * estimated wire loads between blocks

@@ -1,28 +1,13 @@
 * Ramp comparator
-.subckt temtrim_comparator vdd vss inp inn out icomp chop
-
-* Chopping
-* chop swaps the input pair's gates and the output polarity together, while the ramp is
-* discharged, so the first stage's offset changes sign from one period to the next and cancels
-* over a window.
-xmn_chop_invert chop_n chop vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
-xmp_chop_invert chop_n chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
-xmn_pass_plus gate_plus chop_n inp vss sg13_lv_nmos w=1u l=0.13u ; 0.4 V inputs, about 3 kOhm
-xmp_pass_plus gate_plus chop inp vdd sg13_lv_pmos w=1u l=0.13u ; keeps the gate charge balanced
-xmn_cross_pass_plus gate_plus chop inn vss sg13_lv_nmos w=1u l=0.13u ; as xmn_pass_plus, swapped
-xmp_cross_pass_plus gate_plus chop_n inn vdd sg13_lv_pmos w=1u l=0.13u ; as xmp_pass_plus, swapped
-xmn_pass_minus gate_minus chop_n inn vss sg13_lv_nmos w=1u l=0.13u ; as xmn_pass_plus
-xmp_pass_minus gate_minus chop inn vdd sg13_lv_pmos w=1u l=0.13u ; as xmp_pass_plus
-xmn_cross_pass_minus gate_minus chop inp vss sg13_lv_nmos w=1u l=0.13u ; as xmn_pass_plus, swapped
-xmp_cross_pass_minus gate_minus chop_n inp vdd sg13_lv_pmos w=1u l=0.13u ; as xmp_pass_plus, swapped
+.subckt temtrim_comparator vdd vss inp inn out icomp
 
 * Bias
 xmp_bias icomp icomp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 10 uA diode at gm/ID 15 (mos.csv L=0.5), copies keep 0.16 V at slow_cold
 xmp_tail tail icomp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 1:1 copy of the diode, 10 uA tail
 
 * Input pair
-xmp_input_plus load_plus gate_plus tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; gm/ID 20 at 5 uA, 4 um2 for 1.1 mV sigma
-xmp_input_minus load_minus gate_minus tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; matched to xmp_input_plus
+xmp_input_plus load_plus inp tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; gm/ID 20 at 5 uA, 4 um2 for 1.1 mV sigma
+xmp_input_minus load_minus inn tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; matched to xmp_input_plus
 
 * Diode loads with weak cross-coupling
 xmn_load_plus load_plus load_plus vss vss sg13_lv_nmos w=1u l=0.25u ; gm/ID 15 at 4.3 uA, short L for a 0.25 ns pole, most of the offset
@@ -51,16 +36,8 @@ xmn_gain_first gain_first amplified vss vss sg13_lv_nmos w=0.15u l=0.13u ; same 
 xmp_gain_first gain_first amplified vdd vdd sg13_lv_pmos w=1.8u l=0.13u ; short L for speed
 xmn_gain_second gain_second gain_first vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
 xmp_gain_second gain_second gain_first vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
-xmn_gain_third gain_third polarity vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter, restores the edge after the pass gates
-xmp_gain_third gain_third polarity vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
-
-* Output polarity, gain_second while chop is low and gain_first while it is high
-* An inverter follows the pass gates: driving the output stage from them stopped the transient at
-* trips in the swapped state.
-xmn_select_plain polarity chop_n gain_second vss sg13_lv_nmos w=0.3u l=0.13u ; minimum pass gate
-xmp_select_plain polarity chop gain_second vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum pass gate
-xmn_select_swapped polarity chop gain_first vss sg13_lv_nmos w=0.3u l=0.13u ; minimum pass gate
-xmp_select_swapped polarity chop_n gain_first vdd sg13_lv_pmos w=0.6u l=0.13u ; minimum pass gate
+xmn_gain_third gain_third gain_second vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
+xmp_gain_third gain_third gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
 
 * Bias detect
 xmp_detect detect icomp vdd vdd sg13_lv_pmos w=1.5u l=0.5u ; 1.5 uA copy of the bias
@@ -81,7 +58,4 @@ Cw_load_minus load_minus vss 2f
 Cw_mirror mirror vss 1f
 Cw_sum sum vss 1f
 Cw_amplified amplified vss 1f
-Cw_gate_plus gate_plus vss 1f
-Cw_gate_minus gate_minus vss 1f
-Cw_polarity polarity vss 1f
 .ends

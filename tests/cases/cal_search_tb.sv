@@ -13,11 +13,11 @@ module cal_search_tb;
     logic rst_n = 1'b0;
     logic osc = 1'b0;
     logic [5:0] trim;
-    logic osc_en, osc_run, chop, done;
+    logic osc_en, osc_run, done;
     int cycles_to_done = 0;
     int counting = 0;
 
-    temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) dut (.clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done);
+    temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) dut (.clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done);
 
     always #250 clk = ~clk;
 
@@ -35,23 +35,11 @@ module cal_search_tb;
 
     always @(posedge clk) if (counting) cycles_to_done++;
 
-    // check that chop starts each window low and toggles on every osc edge
-    int chop_errors = 0;
-    logic chop_expected = 1'b0;
-    always @(posedge osc_run) begin
-        if (chop !== 1'b0) chop_errors++;
-        chop_expected = 1'b0;
-    end
-    always @(posedge osc) begin
-        chop_expected = ~chop_expected;
-        #0.5 if (chop !== chop_expected) chop_errors++;
-    end
-
     initial begin
         #2000 rst_n = 1'b1;
         counting = 1;
         wait (done);
-        $display("final trim %0d cycles %0d osc_en %b chop errors %0d", trim, cycles_to_done, osc_en, chop_errors);
+        $display("final trim %0d cycles %0d osc_en %b", trim, cycles_to_done, osc_en);
         #1000 $finish;
     end
 
