@@ -5,6 +5,12 @@ Temtrim channel calibrating at full-scale code
 
 .include benches/channel.inc
 
+* Tighten the tolerance for the whole channel
+* At the default reltol the transient stopped with 'timestep too small' at a trip at
+* fast_highres_cold (19.4 us, at vref), and at slow_cold and slow_lowres_hot with an earlier
+* oscillator, although typical ran through.
+.options reltol=1e-4
+
 * full supply from the start, reset released at 2 us
 Vdd vdd 0 {vdd}
 Vrst rst_source 0 pwl(0 0 2u 0 2.0001u {vdd})

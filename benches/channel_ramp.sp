@@ -5,6 +5,12 @@ Temtrim channel calibrating after a supply ramp
 
 .include benches/channel.inc
 
+* Tighten the tolerance for the whole channel
+* At the default reltol the transient stopped with 'timestep too small' at a trip at
+* fast_highres_cold (19.4 us, at vref), and at slow_cold and slow_lowres_hot with an earlier
+* oscillator, although typical ran through.
+.options reltol=1e-4
+
 * supply from 0 V on a 10 us ramp, reset held 2 us past the end of the ramp
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vrst rst_source 0 pwl(0 0 12u 0 12.0001u {vdd})

@@ -2,6 +2,11 @@ Temtrim comparator offset on a slow ramp
 
 Vdd vdd 0 {vdd}
 
+* Tighten the tolerance for this slow ramp
+* At the default reltol, 2 of 90 mismatch runs stopped with 'timestep too small' at the trip, where
+* the ramp crosses the comparator's high-gain region 20 times slower than in the oscillator.
+.options reltol=1e-4
+
 * Charge the ramp at 0.5 uA, a twentieth of the oscillator's slope
 Iref mref 0 0.5u
 XMref mref mref vdd vdd sg13_lv_pmos w=2u l=4u

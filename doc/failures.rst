@@ -96,9 +96,79 @@ In a scratch run of the oscillator testbench at typical, the discharge switch re
 Channel transient stopped at the comparator's trips
 ----------------------------------------------------
 
-In scratch runs of the channel testbench, the whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns.
+In scratch runs of the channel testbench, the whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns. The two causes in the oscillator were later found and removed (the next two entries), so chgtol is gone and the testbenches run at the kit's default tolerances with method=gear.
 
 Buffer stuck at 1/16 at fast_hot
 --------------------------------
 
 In a scratch run of the pm testbench at fast_hot with the 1/16 code, the operating point had nforce at 61 mV and vbn at 0.20 V, with the n loop's gain at 0.11. The slew boost was on, its 3.8 uA flooded the amplifier's mirror load of W/L 1/16, and the input device on nsense was in triode. The mirror load is now W/L 1/4, which carries the boosted tail with the input pair saturated, and the margin at 1/16 is 68.5 deg at fast_hot in the first-cut sign-off. The systematic offset between out and dump at full scale grew from 2.8 to 5.2 mV at typical (scratch taps runs).
+
+Latched one-shot stopped the transient at the trips
+---------------------------------------------------
+
+In a stress testbench of the oscillator alone (schematic, default tolerances, five corners with and without mismatch, scratch runs), 5 of 10 runs stopped with 'timestep too small' at a trip, and a copy of the same latch built from kit NOR cells still stopped in 4 of 10. With a plain gate discharge none or one stopped. The one-shot's feedback loop was the fault, not its sizing. The ramp cell now stretches the trip with no memory: the discharge gate is the NOR of trip and trip delayed by two slow inverters.
+
+Release hysteresis stopped the transient at the trips
+-----------------------------------------------------
+
+With the new ramp cell, 5 of 10 stress runs of 10 us still stopped at a trip (schematic, scratch runs), always as the transimpedance stage left its clamp. The hysteresis switch on the summing node closed a regenerative loop there. Without it none of 10 runs stopped over about 1,000 trips. The stretch in the ramp cell rides out a short release, and the periods show no double trips.
+
+Channel stopped at a trip with 10 ps bridge delays
+--------------------------------------------------
+
+At default tolerances the channel at typical stopped at a trip at 22.8 us (schematic, scratch run). The logic's input bridges now wait 200 ps, so that the breakpoint each edge forces falls after the oscillator's fast edges, and the same deck ran through at typical and fast_hot. That the delay is the cure is inferred from those runs.
+
+Comparator offset of 9.6 mV sigma
+---------------------------------
+
+Thirty mismatch samples of the offset testbench gave 9.6 mV sigma at typical and 35 mV at 3 sigma at fast_hot (schematic), from the small first-stage loads. Larger loads at 0.5 um cut it to 20 mV at 3 sigma with the delay unchanged, and at 1 um to 12 mV with 2.7 ns of delay at slow_lowres_hot (scratch runs). Sizing alone could not reach 6 mV within 2 ns and the supply budget, so the comparator is chopped: the calibration logic toggles chop at every osc edge and clears it with the counter, and chop swaps the input pair's gates and the output polarity while the ramp is discharged. The offset alternates in sign from one period to the next, and the window sees its mean.
+
+Pass gates driving the output stage
+-----------------------------------
+
+The first chopped comparator selected its output polarity with pass gates that drove the output stage directly, and 3 of 90 offset runs stopped at a trip in the swapped state (schematic, reltol=1e-4). The pass gates now select between the first two gain inverters and a third inverter drives the output stage. At reltol=1e-4 a few runs still stopped, at any state and at random times, and any small change of a capacitor moved the failures. At the kit's default tolerances all 90 runs completed, so the testbenches run at those.
+
+A second transient in one run stopped at its trip
+-------------------------------------------------
+
+The offset testbench first ran one transient for each chopper state. Whichever state came second stopped with 'timestep too small' in some samples, and the same state alone completed. The testbench now holds both states in one transient and swaps them between trips.
+
+Chop bit in the wrong place of the output vector
+------------------------------------------------
+
+d_cosim maps the logic's output vector from its highest bit, so chop, added as bit 21, had to come first in the bridge lists. Listed last, it shifted every output by one, and the channel's figures were refused because trim read 110000 in reset.
+
+Wiring pSD spacing between ladder units
+---------------------------------------
+
+With 0.62 um between the units' active areas, the kit PCell's pSD edges came 0.26 um apart against the 0.31 um of rule pSD.b, for 50 errors in the kit's KLayout deck. The gap is now 0.70 um, a pitch of 6.38 um.
+
+Buffer settling limited by the force device
+-------------------------------------------
+
+With a capacitor from the force node to the gate, the 10 pF line settles no faster than the force device's gm/C, a 0.9 us time constant at 1/16 (schematic, scratch settle runs), so a 1 % downward step needs about 8 us whatever the tuning. Each amplifier is now symmetric, with a 3 pF capacitor from the force node into the low-impedance diode on the reference side, and its mirrors return 8 (n) or 4 (p) times that current to the line.
+
+Buffer mirror ratios off by 20 to 30 %
+--------------------------------------
+
+Ratios built from one 16 um finger, beyond the model's 10 um, or from unequal finger counts were off by 20 to 30 % (schematic, scratch operating points). Every ratio is now made of repeated equal units.
+
+Slew boost leakage at the low codes
+-----------------------------------
+
+The boost devices of W/L 24 leaked about 1.7 nA when off (gm/ID sweep, fast_hot), which flooded the low-code tails. They are W/L 2 now.
+
+Force level floating on 9 nA
+----------------------------
+
+The first tracking force level subtracted the cascode bias current (1.14 uA) from the follower's sink (1.15 uA), so the follower carried 9 nA and nref moved with every mismatch draw: 280 to 359 mV over four samples at typical (copy testbench, extracted splitter). At fast_hot the higher level put the ladder's last devices in triode, and tap 4 reached 14.7 % at 3 sigma of 30 samples against 10 % (taps testbench, extracted splitter). nref is now a diode at a defined 2 uA, 254 mV at fast_hot, and tap 4 reads 5.3 % at 3 sigma there.
+
+Force level coupling from the amplifiers
+----------------------------------------
+
+The force-level node, about 80 kOhm, picked up the amplifiers' gate-drain coupling, and pm_p_full read 36 deg with the other loops closed (schematic, scratch pm run). It now has 2 pF to vss.
+
+Trim search that did not fail
+-----------------------------
+
+Without i(visplit) in a testbench's save list, the trim search only logged an invalid expression and the run went on at the reset code. The search now saves its own vectors and prints the master current it found.
