@@ -96,7 +96,7 @@ In a scratch run of the oscillator testbench at typical, the discharge switch re
 Channel transient stopped at the comparator's trips
 ----------------------------------------------------
 
-In scratch runs of the channel testbench, the whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns. The two causes in the oscillator were later found and removed (the next two entries), so chgtol is gone and the testbenches run at the kit's default tolerances with method=gear.
+In scratch runs of the channel testbench, the whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns. Two causes in the oscillator were later found and removed (the next two entries), so chgtol is gone and most testbenches run at the kit's default tolerances with method=gear. The channel and offset testbenches still set reltol=1e-4 in their own decks, because at the default value the channel stopped at a trip at fast_highres_cold (19.4 us) and the slow offset ramp stopped 2 of 90 mismatch runs.
 
 Buffer stuck at 1/16 at fast_hot
 --------------------------------
@@ -121,12 +121,12 @@ At default tolerances the channel at typical stopped at a trip at 22.8 us (schem
 Comparator offset of 9.6 mV sigma
 ---------------------------------
 
-Thirty mismatch samples of the offset testbench gave 9.6 mV sigma at typical and 35 mV at 3 sigma at fast_hot (schematic), from the small first-stage loads. Larger loads at 0.5 um cut it to 20 mV at 3 sigma with the delay unchanged, and at 1 um to 12 mV with 2.7 ns of delay at slow_lowres_hot (scratch runs). Sizing alone could not reach 6 mV within 2 ns and the supply budget, so the comparator is chopped: the calibration logic toggles chop at every osc edge and clears it with the counter, and chop swaps the input pair's gates and the output polarity while the ramp is discharged. The offset alternates in sign from one period to the next, and the window sees its mean.
+Thirty mismatch samples of the offset testbench gave 9.6 mV sigma at typical and 35 mV at 3 sigma at fast_hot (schematic), from the small first-stage loads. Larger loads at 0.5 um cut it to 20 mV at 3 sigma with the delay unchanged, and at 1 um to 12 mV with 2.7 ns of delay at slow_lowres_hot (scratch runs). Sizing alone could not reach 6 mV within 2 ns and the supply budget. A chopped comparator was then tried: the calibration logic toggled chop at every osc edge and cleared it with the counter, and chop swapped the input pair's gates and the output polarity while the ramp was discharged. On the offset testbench it gave 0.8 mV at 3 sigma at slow_cold, but the whole-channel transient stopped at the chop edges at the default tolerance (typical at 3.67 us, slow_cold at 16.6 us) and took about 1,400 timepoints a microsecond at reltol=1e-4, so it was taken out and the row is open.
 
 Pass gates driving the output stage
 -----------------------------------
 
-The first chopped comparator selected its output polarity with pass gates that drove the output stage directly, and 3 of 90 offset runs stopped at a trip in the swapped state (schematic, reltol=1e-4). The pass gates now select between the first two gain inverters and a third inverter drives the output stage. At reltol=1e-4 a few runs still stopped, at any state and at random times, and any small change of a capacitor moved the failures. At the kit's default tolerances all 90 runs completed, so the testbenches run at those.
+The chopped comparator first selected its output polarity with pass gates that drove the output stage directly, and 3 of 90 offset runs stopped at a trip in the swapped state (schematic, reltol=1e-4). The pass gates now select between the first two gain inverters and a third inverter drives the output stage. At reltol=1e-4 a few runs still stopped, at any state and at random times, and any small change of a capacitor moved the failures. At the kit's default tolerances all 90 runs completed. The chopper was later taken out (previous entry).
 
 A second transient in one run stopped at its trip
 -------------------------------------------------
