@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands. Figures are from the schematic, from one `signoff run` of the design on 2026-12-23 at the corners of the locked limits, except where a status names scratch runs.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
 
-Severity is one of: blocks (a locked row fails), risks (a locked row or the main function can fail at some corner), or unjudged (no row covered the case).
+Unless a status says otherwise, its figures come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone, which ran `signoff run signoff/temtrim.toml` on the schematic of every block but the splitter, which is simulated from its extracted layout, and `signoff run signoff/splitter.toml` on the drawn splitter alone. Figures are with nominal devices unless a status names mismatch samples. Figures that name scratch runs were read once from decks that were not kept.
+
+Severity is one of: blocks (a row of the specification fails), risks (a row of the specification or the main function can fail at some corner), or unjudged (no row covered the case).
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +22,13 @@ Severity is one of: blocks (a locked row fails), risks (a locked row or the main
      - blocks
      - Core in weak inversion (inversion coefficient 0.2 at the reset code). Each switch is 2^(5-k) copies of one device, so its on-resistance is a fixed fraction (0.075 at typical) of its own segment.
      - trim testbench, row trim_step
-     - Met at every corner, worst 1.86 % at fast_highres_cold. The plan's 1.6 % was not reached because the untrimmed spread is wider than planned (1.62 between fast_hot and slow_cold), which needs a span of 2.15.
+     - Met at every corner, worst 1.86 % at fast_highres_cold. The plan's 1.6 % was not reached because the untrimmed spread is wider than planned (1.62 between fast_hot and slow_cold), which needs a span of 2.15. The least step is 0.83 % or more at every corner (own row trim_monotonic, DR16).
    * - DR2
      - The oscillator copy drained into the ramp and the splitter copy into the splitter input, so the copies differed by 2.8 to 3.4 %.
      - risks
      - iosc leaves through a replica of one splitter unit (10 um by 5 um, gate on vgate), and the copies are 4 um long, side by side.
      - channel testbench prints both drains, row copy_drains
-     - Met. 0.80 mV between the drains at typical and at most 1.39 mV (fast_hot) over the corners and samples of the sign-off run.
+     - Met. At most ⟨drain⟩ mV between the drains over the corners and samples.
    * - DR3
      - A free-running oscillator has an arbitrary phase at each window, so the last decision is a coin toss.
      - risks
@@ -38,49 +40,49 @@ Severity is one of: blocks (a locked row fails), risks (a locked row or the main
      - risks
      - Discharge conducts while trip is high, the one-shot only sets a minimum width, and the comparator output is held low without bias.
      - channel testbench at every corner (master_every_corner)
-     - A scratch run with the ramp at the supply started within 12 ns of the bias arriving.
+     - In the circuit: the ramp cell now stretches the trip without memory, and discharge follows trip. A scratch run of the first cut with the ramp at the supply started within 12 ns of the bias arriving; it was not repeated on the present ramp cell. Every channel run of the sign-off calibrates (master_every_corner).
    * - DR5
      - Nothing held dump at the level of out, so the taps testbench measured a condition the channel never has.
      - risks
      - A regulated sink in the buffer holds dump at the n mirror's reference.
      - taps testbench, rows dump_level_sixteenth and dump_level_full
-     - Met with nominal devices: -5.63 mV at 1/16 and 9.32 mV at full scale, both at fast_hot. With mismatch, the channel runs print up to 33.6 mV at full scale after calibration (slow_lowres_hot sample 3), which no row holds yet.
+     - Met with nominal devices: ⟨dump16⟩ mV at 1/16 and ⟨dumpfull⟩ mV at full scale (taps testbench, extracted splitter). At the crossing fast_highres_hot the 1/16 level reads -10.27 mV (make crossings, doc/crossings.md), listed as open. With mismatch, the channel runs print up to ⟨dumpmm⟩ mV at full scale after calibration, which no row holds.
    * - DR6
      - A dead time of 5 ns drifting by 2.0 to 2.5 ns over corners broke the error budget.
      - risks
      - Dead time under 2.8 ns at typical.
      - oscillator testbench prints dead_ns
-     - Met. 2.43 ns at typical, 1.91 to 3.41 ns over corners (drift +1.0 and -0.5 ns).
+     - Met. ⟨dead⟩ ns at typical, ⟨deadrange⟩ ns over corners (oscillator testbench).
    * - DR7
      - At slow_cold the period could reach 119 to 122 ns against 120 ns.
      - risks
      - 2.36 pF capacitor for a typical period of 100 ns with dead time and parasitics.
      - oscillator testbench, row oscillator_period
-     - Met. 99.7 ns at typical, 89.8 ns at fast_hot, 111.1 ns at slow_cold.
+     - Met. ⟨period⟩ ns over the corners (oscillator testbench).
    * - DR8
      - The calibrated-current budget summed to 8.0 to 8.35 % against 8 %.
      - risks
      - Trim residual and count quantisation taken as one interval centred on the target, and the fixes of DR2 and DR6.
      - model testbench (row model_agreement)
-     - The transistor rows are met: master_trimmed 9.83 to 10.25 uA over 12 samples, master_every_corner at most +5.75 % (fast_hot). The model is not built, so model_agreement is open. The comparator's random offset of about 9 mV sigma, from scratch mismatch runs, is nine times its 1 mV budget line.
+     - The transistor rows are met: master_trimmed ⟨trimmed⟩ uA over 12 samples, master_every_corner at most ⟨every⟩ %. The model is not built, so model_agreement is open. The comparator's random offset is ⟨offset⟩ mV at 3 sigma of 30 samples (own row comparator_offset, DR20), far above its budget line.
    * - DR9
      - Sign-off time was over the CI limit at 5 minutes a channel run.
      - risks
      - Channel testbench from its operating point at full supply, reset released at 2 us.
      - one channel run timed
-     - Missed. One channel run at typical takes 1616 s on one core with five side by side and 1639 s with eight side by side (a run alone was not timed with the present tolerances), against the 4 minute budget, because the transient needs reltol=1e-4, chgtol=1e-16 and a 5 ns maximum step to get past the comparator's trips; 80 % of the time is spent in the PSP model. The whole of CI took 81 minutes on 8 cores.
+     - Missed; see DR19 for the present cost.
    * - DR10
-     - With fixed amplifier bias and the 10 pF pole dominant, the buffer loops lose margin at codes below 1/16, which no locked row covers.
+     - With fixed amplifier bias and the 10 pF pole dominant, the buffer loops lose margin at codes below 1/16, which no row of the specification covers.
      - risks
      - Amplifier tails that follow the output current, and a force-to-gate capacitor that sets the crossover.
      - pm_codes testbench, rows pm_n_every_code, pm_p_every_code and pm_dump_every_code
-     - Open. The n loop holds 63.7 deg or more at typical, slow_cold and slow_lowres_hot, but 36.7 deg at code 1 at fast_highres_cold, and at fast_hot it has no crossover at codes 1 and 2 and 39.2 deg at code 16. The p loop falls to 24.4 deg at code 1 at fast_highres_cold. The dump loop holds 70.9 deg or more at every code and corner.
+     - Partly met; see DR22. pm_p_every_code and pm_dump_every_code are met; pm_n_every_code and pm_codes_reachable are open.
    * - DR11
      - Reset released at the end of the supply ramp starts the first window before the master has settled, and bit 5 is decided on a low current.
      - risks
      - rst_n must stay low for 2 us after the supply reaches 1.08 V (the master settles to 1 % within 10.1 us of the start of a 10 us ramp).
      - startup testbench prints settle_us; channel_ramp testbench, row calibration_after_ramp
-     - Met. With the 2 us rule, the calibration from the ramp at slow_lowres_hot ends at +1.32 % (row calibration_after_ramp).
+     - Met. With the 2 us rule, the calibration from the ramp at slow_lowres_hot ends at ⟨ramp⟩ % (row calibration_after_ramp).
    * - DR12
      - osc_run falls asynchronously to osc, and a runt pulse could update only some bits of a binary counter (0111111 read as 1111111).
      - risks
@@ -92,13 +94,97 @@ Severity is one of: blocks (a locked row fails), risks (a locked row or the main
      - risks
      - The settle testbench loads both outputs with 10 pF and reports the later of the two settling times.
      - settle testbench, row bias_settle
-     - Open. 3.004 us at typical (vbp later than vbn by 0.56 us), 3.90 us at slow_cold, 4.71 us at fast_hot.
+     - Met (DR21): ⟨settle⟩ us at worst, the downward step ⟨down⟩ us (extracted splitter).
    * - DR14
      - The dump sink's loop could not be opened, so its stability was never shown.
      - risks
      - The buffer has separate dforce and dsense ports, joined in the parent. This changes the plan's buffer ports.
      - pm_codes testbench, row pm_dump_every_code
-     - Met. 70.9 deg at full scale at fast_hot is the least over code 0, every octave code and every corner.
+     - Met. ⟨dumppm⟩ deg is the least over code 0, every octave code and every corner.
+   * - DR15
+     - `waves.phase_margin` took any return ratio. With its sign swapped (positive feedback) a made-up loop read 231.9 deg instead of 51.9 deg, and the 55 deg rows passed.
+     - risks
+     - The measurement refuses a return ratio that is not positive real at the lowest frequency (phase within 10 deg of zero) and takes the least margin over all crossings.
+     - tests/test_waves.py: test_phase_margin_refuses_positive_feedback, test_phase_margin_refuses_a_sweep_that_starts_past_the_pole, test_phase_margin_worst_crossing_in_both_orders
+     - Repaired. Run on 2026-12-24 against the measurements as they stood before the repair, the first two tests fail.
+   * - DR16
+     - `trim.figures` took the largest signed step, so a falling step of -2.4 % reported 1.5 % and trim_step passed. The successive-approximation search also assumes a monotonic trim, which no row held.
+     - risks
+     - The largest step is taken by magnitude, and the least step is printed with its code. A row of the project's own, trim_monotonic, holds the least step to at least 0.1 % at every corner.
+     - tests/test_trim.py: test_falling_step_counts_by_magnitude, test_largest_step_in_both_orders; trim testbench, rows trim_step and trim_monotonic; planted fault trim_segment_units
+     - Repaired; both tests fail against the old measurement (run on 2026-12-24). trim_step ⟨step⟩ % and trim_monotonic ⟨mono⟩ % at worst. The planted fault (34 units in the top segment) is caught by trim_step.
+   * - DR17
+     - `waves.settling_time` returned 0 when the value never left the band after the step, so a settle testbench whose code never moved passed bias_settle.
+     - risks
+     - The measurement fails when the value does not leave the band after the step.
+     - tests/test_waves.py: test_settling_time_without_a_step; tests/test_buffer.py: test_settle_without_step_fails
+     - Repaired; the first test fails against the old measurement (run on 2026-12-24).
+   * - DR18
+     - Missing tests: worst-of-two in both orders for the comparator delays and the tap positions, a known answer for `buffer.pm_code_figures`, a garbled number for `report.environment_float`, and a failure when `make check` finds no configuration. .ci/run relied on tools it did not install and fell back to a machine path for the PDK.
+     - risks
+     - Each test added. `make configurations` fails when signoff/ holds no configuration, and `make check` depends on it. .ci/run installs its apt packages and Python packages (numpy 2.0 or later, for np.trapezoid), checks every tool, and stops when PDK_ROOT is not set.
+     - tests/test_oscillator.py, tests/test_buffer.py, tests/test_report.py, tests/test_make.py; the clean-clone .ci/run
+     - Done. The two make tests fail against the old Makefile (run on 2026-12-24).
+   * - DR19
+     - A channel run at typical took 253,954 timepoints for 64 us, 184,089 of them steps of 1 to 10 ps at the oscillator's trips, from reltol=1e-4 with chgtol=1e-16, and CI took 81 to 96 of its 120 minutes on 8 cores. It could not land on a 2-core machine.
+     - blocks
+     - Three causes in the oscillator were removed (the latched one-shot, the release hysteresis and 10 ps logic bridges; doc/failures.rst), so chgtol is gone and every testbench but the channel, ramp-channel and offset decks runs at the kit's default tolerances. The channel, ramp-channel and offset decks keep reltol=1e-4; the tolerances and circuit changes tried on 2026-12-24 to run the channel at or near the defaults are in doc/failures.rst ("Channel transient at the default tolerances"), with none kept. The channel prints `timepoints`.
+     - channel testbench prints timepoints; the clean-clone .ci/run timed with /usr/bin/time
+     - Open. A channel run at typical takes ⟨tp⟩ timepoints and ⟨cpu⟩ s on one core, against 30,000. The whole of .ci/run took ⟨ciwall⟩ on 8 cores and ⟨cicpu⟩ CPU-minutes, against 200. Listed as channel_timepoints and ci_cpu_budget.
+   * - DR20
+     - From the kit's mismatch files (per device 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS), the comparator's small first-stage loads give an offset of about 11 mV sigma, 6.8 to 8.5 % of the calibrated current at 3 sigma on the 0.4 V reference. The four mismatch samples of master_trimmed can't show it.
+     - blocks
+     - None in the circuit yet. A short offset testbench (a ramp 20 times slower than the oscillator's) and a row of the project's own, comparator_offset, 30 samples, 3 sigma, within 6 mV at typical, slow_cold and fast_hot.
+     - offset testbench, row comparator_offset
+     - Open at ⟨offset⟩ mV. Three attempts (doc/failures.rst): larger loads at 0.5 um, 20.2 mV at typical with the delay unchanged; loads of 4 um by 1 um, 12.1 mV with 2.67 ns of delay at slow_lowres_hot; chopping from the logic at each trip, 0.8 mV on the offset testbench, but the channel transient stopped at the chop edges. Analysis (kit gm/ID sweep, typical): a load pair adds sqrt(2) 3.9 mV um / sqrt(WL) times its gm/ID over the input pair's; for 0.8 mV at gm/ID 6 against 20 it needs 4.3 um2 a device. At the present 5 uA a side that is L = 4 um with fT 0.14 GHz, about 2.5 ns on a node that carries a diode, a copy and a cross device, more than the 2 ns delay limit alone. At 20 uA a side (L = 2 um, fT 0.58 GHz, about 0.7 ns) it fits in time, but the tail and the copies add about 62 uA against the 33 uA left under the 180 uA supply row at fast_hot. Chopping remains the way to the row once the channel transient can take its edges.
+   * - DR21
+     - bias_settle missed 3 us at the extreme corners (4.71 us at fast_hot), and no row held the downward step from full scale to 1/16.
+     - blocks
+     - Symmetric amplifiers with a 3 pF capacitor from the force node into a low-impedance diode, whose mirrors return 8 (n) or 4 (p) times that current to the line, and a slew boost that drives PMOS gates only. The settle testbench prints the overshoot and the downward step; a row of the project's own, bias_settle_down, holds it to 3 us.
+     - settle testbench (extracted splitter, both outputs loaded with 10 pF), rows bias_settle and bias_settle_down
+     - Met. bias_settle ⟨settle⟩ us, bias_settle_down ⟨down⟩ us at worst.
+   * - DR22
+     - The buffer loops lost margin at the low codes (36.7 deg at code 1 at fast_highres_cold, 24.4 deg on the p loop), and where the lv NMOS off-current exceeds a code's current no gate voltage above vss gives that current, so a figure at such a code means nothing.
+     - risks
+     - The every-code rows are judged over the codes the force device reaches. The pm_codes testbench counts the codes that it can't reach (the force device's current at 0 V gate above the code's current) as pm_codes.unreachable_codes, and a row of the project's own, pm_codes_reachable, holds that count to zero.
+     - pm_codes testbench, rows pm_n_every_code, pm_p_every_code, pm_dump_every_code, pm_codes_reachable
+     - pm_p_every_code met at ⟨pmp⟩ deg and pm_dump_every_code at ⟨pmd⟩ deg. pm_n_every_code open at ⟨pmn⟩. pm_codes_reachable open at ⟨unreach⟩. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; the force level from a diode at a defined 2 uA (DR23) kept the n loop above 67.9 deg at every other reachable code. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
+   * - DR23
+     - The n force device (W/L 0.75, gm/ID about 6) sat about 80 mV into triode at fast_hot, where out was 0.23 to 0.26 V, so a user copy on vbn read -5 to -10 % at a 0.2 V drain; most of master_every_corner's +5.75 % at fast_hot was the copy's drain, not calibration. Raising out to 0.43 V puts the ladder's last devices in triode.
+     - risks
+     - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: 320 mV at typical, 254 mV at fast_hot, 382 mV at slow_cold (copy testbench operating points). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
+     - copy testbench, rows copy_at_force_n and copy_at_force_p; taps testbench (tap 4 at 3 sigma)
+     - copy_at_force_n met at ⟨copyn⟩ %. copy_at_force_p open at ⟨copyp⟩ %: the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (⟨tap4⟩ % at 3 sigma at fast_hot) and the p copy.
+   * - DR24
+     - The pm, settle and taps testbenches held the master at the reset code, 7.4 uA at slow_cold and 11.7 uA at fast_hot, currents the channel never has after calibration. A search on a vector that was not saved only logged an error and left the trim at the reset code.
+     - risks
+     - Each such testbench first runs its own DC search on the trim (benches/calibrate.ctl) for the code nearest 10 uA times mim_scale, then measures. The search saves its own vectors and prints the code and the master current it found.
+     - pm, pm_codes, settle, copy and taps testbenches print trim_code and master_ua
+     - In the testbenches. Testbenches share no results.
+   * - DR25
+     - The specification's ranges allow crossings that no sign-off corner holds: slow and cold at both supplies, fast and hot at low supply, and passives against transistors.
+     - risks
+     - benches/crossings.toml adds slow_cold_high_supply, fast_hot_low_supply, slow_lowres_cold and fast_highres_hot to the sign-off corners, and `make crossings` runs each block's shortest testbench there and writes doc/crossings.md, failures too. It runs outside CI.
+     - make crossings (doc/crossings.md, 2026-12-23)
+     - Two misses, listed as open: pm_p_full 53.5 deg at slow_cold_high_supply, and dump_level_sixteenth -10.27 mV at fast_highres_hot.
+   * - DR26
+     - The splitter was a schematic with estimated wire loads; the tap errors of a drawn ladder were unknown.
+     - risks
+     - layout/splitter.py (gdstk) draws the 51 units in common-centroid order with a dummy at each end, a guard ring and the n-well tie, each unit from the kit's PCell (layout/unit_device.py, through the klayout module), and labels every port. signoff/splitter.toml checks it with the kit's KLayout DRC deck and signoff's Magic and netgen LVS, and its splitter testbench feeds a fixed 10 uA. signoff/temtrim.toml names the layout, so every testbench simulates the extracted splitter; the schematic's wire loads on the splitter are gone.
+     - signoff run signoff/splitter.toml (drc, lvs, splitter_taps); planted faults splitter_unit_length and splitter_layout_connection
+     - Met. DRC and LVS pass; splitter_taps ⟨taps⟩. Area ⟨area⟩ um2, extracted wiring ⟨wiring⟩ fF. The density and antenna rules of the kit deck were not run. Both planted faults are caught.
+   * - DR27
+     - The extracted splitter carries 1214 fF of wiring capacitance (signoff's figure), against 30 fF of estimated loads on out and dump in the first cut, so the buffer's margins and settling had been judged on a lighter splitter.
+     - risks
+     - Every buffer testbench now runs on the extracted splitter.
+     - pm, pm_codes, settle, copy and taps testbenches
+     - Judged with the extraction; figures in DR21 to DR23.
+   * - DR28
+     - The comparator and ramp cells used names (XNA1, o2, y2) that a reader had to decode, and the README, doc/ and measure/ named some limits after the copy of the limits file instead of the specification, with a fixed tap list in measure/.
+     - unjudged
+     - Whole-word device and net names with a reason beside each device; limits are the specification's, and measure/ prints every tap and leaves the limits to the configuration.
+     - spice/temtrim_comparator.spice, spice/temtrim_ramp.spice
+     - Done.
 
 Changes to the plan
 -------------------
