@@ -28,7 +28,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - iosc leaves through a replica of one splitter unit (10 um by 5 um, gate on vgate), and the copies are 4 um long, side by side.
      - channel testbench prints both drains, row copy_drains
-     - Met. At most ⟨drain⟩ mV between the drains over the corners and samples.
+     - Met. 1.33 mV at worst over the corners (fast_hot), and at most 1.56 mV over the mismatch samples (slow_lowres_hot sample 3).
    * - DR3
      - A free-running oscillator has an arbitrary phase at each window, so the last decision is a coin toss.
      - risks
@@ -46,25 +46,25 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - A regulated sink in the buffer holds dump at the n mirror's reference.
      - taps testbench, rows dump_level_sixteenth and dump_level_full
-     - Met with nominal devices: ⟨dump16⟩ mV at 1/16 and ⟨dumpfull⟩ mV at full scale (taps testbench, extracted splitter). At the crossing fast_highres_hot the 1/16 level reads -10.27 mV (make crossings, doc/crossings.md), listed as open. With mismatch, the channel runs print up to ⟨dumpmm⟩ mV at full scale after calibration, which no row holds.
+     - Met with nominal devices: -9.71 mV at 1/16 (fast_hot) and 7.26 mV at full scale (slow_cold) (taps testbench, extracted splitter). At the crossing fast_highres_hot the 1/16 level reads -10.27 mV (make crossings, doc/crossings.md), listed as open. The channel runs print out - dump at full scale after calibration, up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it.
    * - DR6
      - A dead time of 5 ns drifting by 2.0 to 2.5 ns over corners broke the error budget.
      - risks
      - Dead time under 2.8 ns at typical.
      - oscillator testbench prints dead_ns
-     - Met. ⟨dead⟩ ns at typical, ⟨deadrange⟩ ns over corners (oscillator testbench).
+     - Met. 2.30 ns at typical, 1.85 to 3.24 ns over corners (oscillator testbench).
    * - DR7
      - At slow_cold the period could reach 119 to 122 ns against 120 ns.
      - risks
      - 2.36 pF capacitor for a typical period of 100 ns with dead time and parasitics.
      - oscillator testbench, row oscillator_period
-     - Met. ⟨period⟩ ns over the corners (oscillator testbench).
+     - Met. 89.7 ns at fast_hot to 111.0 ns at slow_cold (oscillator testbench).
    * - DR8
      - The calibrated-current budget summed to 8.0 to 8.35 % against 8 %.
      - risks
      - Trim residual and count quantisation taken as one interval centred on the target, and the fixes of DR2 and DR6.
      - model testbench (row model_agreement)
-     - The transistor rows are met: master_trimmed ⟨trimmed⟩ uA over 12 samples, master_every_corner at most ⟨every⟩ %. The model is not built, so model_agreement is open. The comparator's random offset is ⟨offset⟩ mV at 3 sigma of 30 samples (own row comparator_offset, DR20), far above its budget line.
+     - The transistor rows are met: master_trimmed 9.50 to 10.35 uA over 12 runs (4 samples at 3 corners), master_every_corner at most +4.03 % (fast_hot). The model is not built, so model_agreement is open. The comparator's random offset is 35.5 mV at 3 sigma of 30 samples (own row comparator_offset, DR20), far above its budget line.
    * - DR9
      - Sign-off time was over the CI limit at 5 minutes a channel run.
      - risks
@@ -82,7 +82,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - rst_n must stay low for 2 us after the supply reaches 1.08 V (the master settles to 1 % within 10.1 us of the start of a 10 us ramp).
      - startup testbench prints settle_us; channel_ramp testbench, row calibration_after_ramp
-     - Met. With the 2 us rule, the calibration from the ramp at slow_lowres_hot ends at ⟨ramp⟩ % (row calibration_after_ramp).
+     - Met. With the 2 us rule, the calibration from the ramp at slow_lowres_hot ends at +0.81 % (row calibration_after_ramp).
    * - DR12
      - osc_run falls asynchronously to osc, and a runt pulse could update only some bits of a binary counter (0111111 read as 1111111).
      - risks
@@ -94,13 +94,13 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The settle testbench loads both outputs with 10 pF and reports the later of the two settling times.
      - settle testbench, row bias_settle
-     - Met (DR21): ⟨settle⟩ us at worst, the downward step ⟨down⟩ us (extracted splitter).
+     - Met (DR21): 2.24 us at worst (slow_lowres_hot, vbp later than vbn by 0.77 us), the downward step 2.36 us (slow_lowres_hot), extracted splitter.
    * - DR14
      - The dump sink's loop could not be opened, so its stability was never shown.
      - risks
      - The buffer has separate dforce and dsense ports, joined in the parent. This changes the plan's buffer ports.
      - pm_codes testbench, row pm_dump_every_code
-     - Met. ⟨dumppm⟩ deg is the least over code 0, every octave code and every corner.
+     - Met. 70.3 deg at full scale at fast_hot deg is the least over code 0, every octave code and every corner.
    * - DR15
      - `waves.phase_margin` took any return ratio. With its sign swapped (positive feedback) a made-up loop read 231.9 deg instead of 51.9 deg, and the 55 deg rows passed.
      - risks
@@ -112,7 +112,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The largest step is taken by magnitude, and the least step is printed with its code. A row of the project's own, trim_monotonic, holds the least step to at least 0.1 % at every corner.
      - tests/test_trim.py: test_falling_step_counts_by_magnitude, test_largest_step_in_both_orders; trim testbench, rows trim_step and trim_monotonic; planted fault trim_segment_units
-     - Repaired; both tests fail against the old measurement (run on 2026-12-24). trim_step ⟨step⟩ % and trim_monotonic ⟨mono⟩ % at worst. The planted fault (34 units in the top segment) is caught by trim_step.
+     - Repaired; both tests fail against the old measurement (run on 2026-12-24). trim_step 1.86 % (fast_highres_cold) and trim_monotonic 0.83 % (slow_lowres_hot) at worst. The planted fault (34 units in the top segment) is caught by trim_step, 3.62 % at fast_highres_cold.
    * - DR17
      - `waves.settling_time` returned 0 when the value never left the band after the step, so a settle testbench whose code never moved passed bias_settle.
      - risks
@@ -130,31 +130,31 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Three causes in the oscillator were removed (the latched one-shot, the release hysteresis and 10 ps logic bridges; doc/failures.rst), so chgtol is gone and every testbench but the channel, ramp-channel and offset decks runs at the kit's default tolerances. The channel, ramp-channel and offset decks keep reltol=1e-4; the tolerances and circuit changes tried on 2026-12-24 to run the channel at or near the defaults are in doc/failures.rst ("Channel transient at the default tolerances"), with none kept. The channel prints `timepoints`.
      - channel testbench prints timepoints; the clean-clone .ci/run timed with /usr/bin/time
-     - Open. A channel run at typical takes ⟨tp⟩ timepoints and ⟨cpu⟩ s on one core, against 30,000. The whole of .ci/run took ⟨ciwall⟩ on 8 cores and ⟨cicpu⟩ CPU-minutes, against 200. Listed as channel_timepoints and ci_cpu_budget.
+     - Open. A channel run at typical takes 140,337 timepoints, against 30,000, and 1415 s on one core alone on the idle machine (1373 s with eight side by side in the sign-off run). The whole of .ci/run took 68.5 minutes on 8 cores and 431.6 CPU-minutes, against 200; the 17 channel runs took 83.8 % of the simulation time, the taps runs 7.7 % and the ramp-channel run 4.6 %. On a 2-core machine it would take about 3.6 hours. Listed as channel_timepoints and ci_cpu_budget.
    * - DR20
-     - From the kit's mismatch files (per device 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS), the comparator's small first-stage loads give an offset of about 11 mV sigma, 6.8 to 8.5 % of the calibrated current at 3 sigma on the 0.4 V reference. The four mismatch samples of master_trimmed can't show it.
+     - From the kit's mismatch files (per device 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS), the comparator's small first-stage loads give an offset of about 11 mV sigma (9.6 mV measured at typical), 6.8 to 8.5 % of the calibrated current at 3 sigma on the 0.4 V reference. The four mismatch samples of master_trimmed can't show it.
      - blocks
      - None in the circuit yet. A short offset testbench (a ramp 20 times slower than the oscillator's) and a row of the project's own, comparator_offset, 30 samples, 3 sigma, within 6 mV at typical, slow_cold and fast_hot.
      - offset testbench, row comparator_offset
-     - Open at ⟨offset⟩ mV. Three attempts (doc/failures.rst): larger loads at 0.5 um, 20.2 mV at typical with the delay unchanged; loads of 4 um by 1 um, 12.1 mV with 2.67 ns of delay at slow_lowres_hot; chopping from the logic at each trip, 0.8 mV on the offset testbench, but the channel transient stopped at the chop edges. Analysis (kit gm/ID sweep, typical): a load pair adds sqrt(2) 3.9 mV um / sqrt(WL) times its gm/ID over the input pair's; for 0.8 mV at gm/ID 6 against 20 it needs 4.3 um2 a device. At the present 5 uA a side that is L = 4 um with fT 0.14 GHz, about 2.5 ns on a node that carries a diode, a copy and a cross device, more than the 2 ns delay limit alone. At 20 uA a side (L = 2 um, fT 0.58 GHz, about 0.7 ns) it fits in time, but the tail and the copies add about 62 uA against the 33 uA left under the 180 uA supply row at fast_hot. Chopping remains the way to the row once the channel transient can take its edges.
+     - Open at 35.5 mV. Three attempts (doc/failures.rst): larger loads at 0.5 um, 20.2 mV at typical with the delay unchanged; loads of 4 um by 1 um, 12.1 mV with 2.67 ns of delay at slow_lowres_hot; chopping from the logic at each trip, 0.8 mV on the offset testbench, but the channel transient stopped at the chop edges. Analysis (kit gm/ID sweep, typical): a load pair adds sqrt(2) 3.9 mV um / sqrt(WL) times its gm/ID over the input pair's; for 0.8 mV at gm/ID 6 against 20 it needs 4.3 um2 a device. At the present 5 uA a side that is L = 4 um with fT 0.14 GHz, about 2.5 ns on a node that carries a diode, a copy and a cross device, more than the 2 ns delay limit alone. At 20 uA a side (L = 2 um, fT 0.58 GHz, about 0.7 ns) it fits in time, but the tail and the copies add about 62 uA against the 33 uA left under the 180 uA supply row at fast_hot. Chopping remains the way to the row once the channel transient can take its edges.
    * - DR21
      - bias_settle missed 3 us at the extreme corners (4.71 us at fast_hot), and no row held the downward step from full scale to 1/16.
      - blocks
      - Symmetric amplifiers with a 3 pF capacitor from the force node into a low-impedance diode, whose mirrors return 8 (n) or 4 (p) times that current to the line, and a slew boost that drives PMOS gates only. The settle testbench prints the overshoot and the downward step; a row of the project's own, bias_settle_down, holds it to 3 us.
      - settle testbench (extracted splitter, both outputs loaded with 10 pF), rows bias_settle and bias_settle_down
-     - Met. bias_settle ⟨settle⟩ us, bias_settle_down ⟨down⟩ us at worst.
+     - Met. bias_settle 2.24 us and bias_settle_down 2.36 us at worst, both at slow_lowres_hot; the upward step overshoots by 50 to 67 % of its final value, the downward step by 78 to 96 % (settle testbench, extracted splitter).
    * - DR22
      - The buffer loops lost margin at the low codes (36.7 deg at code 1 at fast_highres_cold, 24.4 deg on the p loop), and where the lv NMOS off-current exceeds a code's current no gate voltage above vss gives that current, so a figure at such a code means nothing.
      - risks
      - The every-code rows are judged over the codes the force device reaches. The pm_codes testbench counts the codes that it can't reach (the force device's current at 0 V gate above the code's current) as pm_codes.unreachable_codes, and a row of the project's own, pm_codes_reachable, holds that count to zero.
      - pm_codes testbench, rows pm_n_every_code, pm_p_every_code, pm_dump_every_code, pm_codes_reachable
-     - pm_p_every_code met at ⟨pmp⟩ deg and pm_dump_every_code at ⟨pmd⟩ deg. pm_n_every_code open at ⟨pmn⟩. pm_codes_reachable open at ⟨unreach⟩. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; the force level from a diode at a defined 2 uA (DR23) kept the n loop above 67.9 deg at every other reachable code. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
+     - pm_p_every_code met at 56.8 deg (full scale, slow_cold) deg and pm_dump_every_code at 70.3 deg (fast_hot) deg. pm_n_every_code open at 40.0 deg at code 1 at slow_lowres_hot, 71.8 deg or more at every other corner. pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop reads the present figures, code 1 at slow_lowres_hot being the only miss. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
    * - DR23
      - The n force device (W/L 0.75, gm/ID about 6) sat about 80 mV into triode at fast_hot, where out was 0.23 to 0.26 V, so a user copy on vbn read -5 to -10 % at a 0.2 V drain; most of master_every_corner's +5.75 % at fast_hot was the copy's drain, not calibration. Raising out to 0.43 V puts the ladder's last devices in triode.
      - risks
      - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: 320 mV at typical, 254 mV at fast_hot, 382 mV at slow_cold (copy testbench operating points). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
      - copy testbench, rows copy_at_force_n and copy_at_force_p; taps testbench (tap 4 at 3 sigma)
-     - copy_at_force_n met at ⟨copyn⟩ %. copy_at_force_p open at ⟨copyp⟩ %: the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (⟨tap4⟩ % at 3 sigma at fast_hot) and the p copy.
+     - copy_at_force_n met at 1.07 % at worst (fast_highres_cold sample 1) %. copy_at_force_p open at 2.53 % (fast_hot sample 1; 3 of 20 runs outside 1.5 %) %: the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (5.32 % at 3 sigma at fast_hot) and the p copy.
    * - DR24
      - The pm, settle and taps testbenches held the master at the reset code, 7.4 uA at slow_cold and 11.7 uA at fast_hot, currents the channel never has after calibration. A search on a vector that was not saved only logged an error and left the trim at the reset code.
      - risks
@@ -172,7 +172,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - layout/splitter.py (gdstk) draws the 51 units in common-centroid order with a dummy at each end, a guard ring and the n-well tie, each unit from the kit's PCell (layout/unit_device.py, through the klayout module), and labels every port. signoff/splitter.toml checks it with the kit's KLayout DRC deck and signoff's Magic and netgen LVS, and its splitter testbench feeds a fixed 10 uA. signoff/temtrim.toml names the layout, so every testbench simulates the extracted splitter; the schematic's wire loads on the splitter are gone.
      - signoff run signoff/splitter.toml (drc, lvs, splitter_taps); planted faults splitter_unit_length and splitter_layout_connection
-     - Met. DRC and LVS pass; splitter_taps ⟨taps⟩. Area ⟨area⟩ um2, extracted wiring ⟨wiring⟩ fF. The density and antenna rules of the kit deck were not run. Both planted faults are caught.
+     - Met. DRC and LVS pass; splitter_taps 2.35 % at worst (fast_hot; 0.63 to 2.35 % over typical, slow_cold and fast_hot). Area 11143 um2, extracted wiring 1214 fF. The density and antenna rules of the kit deck were not run. Both planted faults are caught.
    * - DR27
      - The extracted splitter carries 1214 fF of wiring capacitance (signoff's figure), against 30 fF of estimated loads on out and dump in the first cut, so the buffer's margins and settling had been judged on a lighter splitter.
      - risks
@@ -189,10 +189,12 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
 Changes to the plan
 -------------------
 
-The first-cut circuits depart from the plan in these points, each for the reason given.
+The circuits depart from the plan in these points, each for the reason given.
 
 - The buffer's dump port is split into dforce and dsense (DR14), so that the dump loop can be opened like the n and p loops.
-- The dump sink holds dump at the n mirror's reference (the ibias_n diode) rather than at nsense, because at code 0 nforce falls to 0 V and a loop referenced to it has no crossover.
+- The dump sink holds dump at the force level nref, the same reference as the n mirror's, rather than at nsense, because at code 0 nforce falls to 0 V and a loop referenced to it has no crossover. nref is a diode at a defined 2 uA (DR23).
+- The comparator has no release hysteresis and the ramp cell stretches the trip without memory, because the hysteresis switch and a latched one-shot stopped the transient at the trips (doc/failures.rst).
+- The splitter is drawn, and every testbench of the channel simulates its extraction (DR26).
 - The calibration takes 115 clk cycles from reset release, one more than the plan's 114, because the first window starts on the clk edge after the two-stage synchroniser has released the sequencer. With an asynchronous release this is 57.5 us at most, against 60 us.
 - The trim's largest step is 1.86 % rather than 1.6 % (DR1).
 - The channel testbenches drive vdd from an ideal source, because the transient stops at the comparator's trips when the supply node is behind a resistor.

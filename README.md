@@ -15,31 +15,33 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, done
 ```
 
-This is a first cut. Every block is a transistor circuit and the whole channel calibrates in ngspice, but several rows of the specification are still open (see Results).
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. Several rows are still open (see Results and signoff/pending), and the Python model, the rest of the logic with its flow, and the datasheet are not built yet.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Python 3.11 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, KLayout with its Python module (the kit's PCell for the splitter unit and the kit's DRC deck), Magic and netgen (the LVS of the drawn splitter), Python 3.11 with NumPy 2.0 or later, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Sweeps the gm/ID and delay tables into build/sizing and compiles the logic for d_cosim |
-| `make channel` | Runs the whole channel at the typical corner and prints its figures with its four mismatch samples side by side (about 27 minutes, one core a run) |
-| `make check` | Builds, runs the project's own tests, prints the open items, then runs `signoff run` on every configuration in signoff/ |
+| `make` | Sweeps the gm/ID and delay tables into build/sizing, compiles the logic for d_cosim and draws the splitter into build/gds/temtrim_splitter.gds (`make layout` alone) |
+| `make plot` | Redraws doc/splitter_layout.png from the drawn splitter |
+| `make channel` | Runs the whole channel at the typical corner and prints its figures with its four mismatch samples side by side |
+| `make crossings` | Runs each block's shortest testbenches at the crossings that the specification's ranges allow and writes doc/crossings.md, misses too; not part of CI |
+| `make check` | Builds, runs the project's own tests, prints the open items, then runs `signoff run` on every configuration in signoff/, and fails when there is none |
 
-`.ci/run` installs what the tests use and calls `make check`.
+`.ci/run` installs what it uses (apt and pip packages), stops when `PDK_ROOT` is not set, and calls `make check`.
 
 ## Blocks
 
 | Cell | Ports | Function |
 |---|---|---|
 | temtrim_master | vdd vss trim0..trim5 osc_en isplit iosc ibias_n ibias_p icomp vgate | NMOS beta multiplier with K = 8 in weak inversion, cascoded so that both core devices see the same drain voltage. Binary rppd trim in the source of the wide device, each segment shorted by 2^(5-k) copies of one switch. Sources 10 uA into isplit and iosc (through a replica of one splitter unit), 5 uA into ibias_n, sinks 5 uA from ibias_p and 10 uA from icomp. |
-| temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. |
-| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce near 0.3 V, a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink. Each amplifier's tail follows its loop's output current. Force and sense are separate ports so that each loop can be opened. |
-| temtrim_ramp | vdd vss ichg ramp trip osc run | 2.36 pF cap_cmim, level discharge while trip is high with a 0.8 ns minimum pulse, held discharged while run is low, clock output osc |
-| temtrim_comparator | vdd vss inp inn out icomp | PMOS-input continuous-time comparator with a transimpedance gain stage and release hysteresis. Its output is held low when icomp is cut. |
+| temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
+| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode whose mirrors return 8 (n) or 4 (p) times that current to the line, a tail that follows the loop's output current, and a slew boost on PMOS gates. Force and sense are separate ports so that each loop can be opened. |
+| temtrim_ramp | vdd vss ichg ramp trip osc run | 2.36 pF cap_cmim, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
+| temtrim_comparator | vdd vss inp inn out icomp | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. Its output is held low when icomp is cut. |
 
-The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The calibration logic is rtl/temtrim_cal.sv with the code latch in rtl/temtrim_code_latch.sv. In the testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv).
+The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The calibration logic is rtl/temtrim_cal.sv with the code latch in rtl/temtrim_code_latch.sv. In the testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv).
 
 ## Calibration sequence
 
@@ -47,44 +49,64 @@ The logic holds trim at 100000 and osc_en high while rst_n is low. Two clk edges
 
 You must hold rst_n low for at least 2 us after the supply has reached its minimum of 1.08 V. The master settles to 1 % of its current within 10.1 us of the start of a 10 us supply ramp at every corner (startup testbench), and a calibration that starts before that finds the wrong first bit.
 
+## Bias outputs and the drain condition
+
+vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is nref, 0.26 to 0.39 V over the corners and samples of the sign-off run (255.6 mV at fast_hot, 385.7 mV at slow_cold); for the p copy it is 0.31 to 0.47 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -1.9 to +3.0 % at 0.3 V, +2.9 to +7.9 % at 0.6 V and +6.2 to +11.2 % at 0.9 V, against -0.3 to +1.1 % at the force level; the p copy reads -1.3 to +2.5 %, +0.2 to +3.8 % and +0.9 to +4.5 %, against -0.3 to +2.5 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter). A user who can't hold the copy's drain near the force level should cascode it.
+
 ## Results
 
-All figures are from the schematic, with estimated wire loads, with nominal devices unless stated. They come from one `signoff run signoff/temtrim.toml` of this design on a clean clone on 2026-12-23 (8 cores, 81 minutes for the whole of `.ci/run`), at the corners of the locked limits. Its full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone with ../shared beside it and an empty HOME, on 8 cores. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
-| channel_typical | 9.2 to 10.8 uA | 10.13 uA at typical (code 41; 9.09 uA untrimmed) | met |
-| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 9.83 to 10.25 uA, worst 10.25 uA at typical sample 2 | met |
-| master_every_corner | -8 to 8 % | +5.75 % at fast_hot (least +0.39 % at slow_cold) | met |
-| calibration_done | 60 us | 57.0 us at every corner (57.5 us in three samples) | met |
-| supply_current | 180 uA | 103.2 uA at typical | met |
-| calibration_after_ramp (own) | -8 to 8 % | +1.32 % at slow_lowres_hot | met |
-| copy_drains (own) | 20 mV | 1.39 mV at fast_hot | met |
+| channel_typical | 9.2 to 10.8 uA | 10.09 uA at typical (code 41; 9.05 uA untrimmed) | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 9.50 uA at typical sample 1; 9.50 to 10.35 uA over the 12 runs | met |
+| master_every_corner | -8 to 8 % | +4.03 % at fast_hot (least -0.02 % at slow_cold) | met |
+| calibration_done | 60 us | 57.0 us at every corner and sample | met |
+| supply_current | 180 uA | 134.7 uA at typical (151.8 uA at fast_highres_cold, printed) | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
 | trim_span_high | at least 11.2 uA | 11.37 uA at slow_cold | met |
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
 | master_startup | 15 us | 8.54 us at slow_cold | met |
-| comparator_delay | 2 ns | 1.42 ns at fast_hot | met |
-| oscillator_period | 80 to 120 ns | 89.8 ns at fast_hot, 111.1 ns at slow_cold | met |
-| pm_n_full | 55 deg | 85.4 deg at slow_lowres_hot | met |
-| pm_n_sixteenth | 55 deg | 68.5 deg at fast_hot | met |
-| pm_p_full | 55 deg | 72.7 deg at fast_hot | met |
-| pm_p_sixteenth | 55 deg | 63.0 deg at fast_hot | met |
-| bias_settle | 3 us | 4.71 us at fast_hot, 3.90 us at slow_cold, 3.004 us at typical | open |
-| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 3.68 % (tap 4) at fast_hot | met |
-| taps_hot (stretch) | 30 % | 31.4 % at slow_lowres_hot | printed |
-| pm_n_every_code (own) | 55 deg | 36.7 deg at code 1, fast_highres_cold; no crossover at codes 1 and 2 and 39.2 deg at code 16, fast_hot | open |
-| pm_p_every_code (own) | 55 deg | 24.4 deg at code 1, fast_highres_cold; 33.0 deg at code 1, fast_hot | open |
-| pm_dump_every_code (own) | 55 deg | 70.9 deg at fast_hot | met |
-| dump_level_sixteenth (own) | 10 mV | -5.6 mV at fast_hot | met |
-| dump_level_full (own) | 10 mV | 9.3 mV at fast_hot | met |
+| comparator_delay | 2 ns | 1.41 ns at fast_hot | met |
+| oscillator_period | 80 to 120 ns | 89.7 ns at fast_hot, 111.0 ns at slow_cold | met |
+| pm_n_full | 55 deg | 96.8 deg at fast_hot | met |
+| pm_n_sixteenth | 55 deg | 73.6 deg at fast_hot | met |
+| pm_p_full | 55 deg | 56.8 deg at slow_cold | met |
+| pm_p_sixteenth | 55 deg | 72.7 deg at slow_cold | met |
+| bias_settle | 3 us | 2.24 us at slow_lowres_hot (vbp; overshoot 67 %) | met |
+| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 5.32 % (tap 4) at fast_hot | met |
+| tap11_tight to tap4_tight (stretch) | 5 % | 5.32 % (tap 4) at fast_hot; the others 3.35 % or less | printed |
+| taps_hot (stretch) | 30 % | 63.1 % at fast_hot | printed |
+| splitter_taps (drawn splitter alone, fixed 10 uA) | 10 % | +2.35 % at fast_hot | met |
+| calibration_after_ramp (own) | -8 to 8 % | +0.81 % at slow_lowres_hot | met |
+| copy_drains (own) | 20 mV | 1.33 mV at fast_hot (1.56 mV at slow_lowres_hot sample 3, printed) | met |
+| trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
+| bias_settle_down (own) | 3 us | 2.36 us at slow_lowres_hot | met |
+| pm_n_every_code (own) | 55 deg | 40.0 deg at code 1, slow_lowres_hot; 71.8 deg or more at the other corners | open |
+| pm_p_every_code (own) | 55 deg | 56.8 deg at full scale, slow_cold | met |
+| pm_codes_reachable (own) | 0 codes | 3 codes (1, 2 and 4) at fast_hot | open |
+| pm_dump_every_code (own) | 55 deg | 70.3 deg at fast_hot | met |
+| dump_level_sixteenth (own) | 10 mV | -9.71 mV at fast_hot | met |
+| dump_level_full (own) | 10 mV | 7.26 mV at slow_cold | met |
+| copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
+| copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
+| comparator_offset (own, 3 sigma of 30 samples) | 6 mV | 35.5 mV at fast_hot | open |
 
-The dead time of the oscillator is 2.43 ns at typical and 1.91 to 3.41 ns over the corners. In the channel runs with mismatch, V(out) - V(dump) at full scale after calibration reaches 33.6 mV (slow_lowres_hot sample 3); it is printed, and no row holds it.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-23) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
-One channel run at typical takes 1616 s on one core, timed in `make channel` on 2026-12-23, which runs the typical corner and its four mismatch samples side by side on five cores, and 1639 s when eight run side by side in sign-off, against the plan's budget of 4 minutes. A run alone on an idle machine was not timed with the present tolerances; before chgtol=1e-16 was added, one took 997 s.
+## The drawn splitter
+
+layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws the unit device from the kit's PCell through the klayout module. `signoff run signoff/splitter.toml` checks it with the kit's KLayout DRC deck (density and antenna rules not run) and with signoff's Magic extraction and netgen LVS; it passed both in the sign-off run. The splitter is 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure), with 1214 fF of extracted wiring capacitance. doc/splitter_layout.png is drawn from it by `make plot`.
+
+## Simulation cost
+
+The whole of `.ci/run` took 68.5 minutes on 8 cores and 431.6 CPU-minutes (25,791 s user and 107 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; on a 2-core machine it would take about 3.6 hours, beyond CI's 120 minutes. From each run's start and end, one core a run, the shares of the simulation time were: the 17 channel runs 83.8 %, the 95 taps runs 7.7 %, the ramp-channel run 4.6 %, pm_codes 1.1 %, copy 0.9 %, and settle, offset, comparator, pm, startup, oscillator, trim, the planted fault and the splitter configuration 1.9 % together.
+
+A channel run at typical takes 140,337 timepoints (printed as channel.timepoints), against the 30,000 budgeted. It took 1373 s with eight runs side by side in the sign-off run, and 1415 s alone on the idle machine after it (`signoff sim signoff/temtrim.toml channel --corner typical`, 1410 s user and 6 s system with the splitter's extraction). The channel decks keep reltol=1e-4: at or near the kit's default tolerances the transient stopped with 'timestep too small' at some of the oscillator's trips at some corners or samples, and doc/failures.rst lists what was tried. Both rows stand in signoff/pending.
 
 ## Verification
 
-Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/. The configuration signoff/temtrim.toml includes the locked limits and adds the project's own rows from the design review (doc/design_review.rst). Design failures met on the way are in doc/failures.rst.
+Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/: known answers, worst cases in both orders, and garbled or missing inputs that must fail. The configuration signoff/temtrim.toml includes the specification's limits and adds the project's own rows from the design review (doc/design_review.rst); signoff/splitter.toml does the same for the drawn splitter. The planted faults are patches under tests/faults/ that signoff applies to a copy of the project. Design failures met on the way are in doc/failures.rst.
 
-The Python model, the logic's self-checking bench and its OpenROAD flow, the splitter layout and the planted faults are not built yet. They stand in signoff/pending with the rows that are not met.
+The Python model, the rest of the logic with its self-checking bench and its OpenROAD flow, and the datasheet are not built yet. They stand in signoff/pending with the rows that are not met.
