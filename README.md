@@ -55,7 +55,7 @@ vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone with ../shared beside it and an empty HOME, on 8 cores. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
