@@ -100,7 +100,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The buffer has separate dforce and dsense ports, joined in the parent. This changes the plan's buffer ports.
      - pm_codes testbench, row pm_dump_every_code
-     - Met. 70.3 deg at full scale at fast_hot deg is the least over code 0, every octave code and every corner.
+     - Met. 70.3 deg at full scale at fast_hot is the least over code 0, every octave code and every corner.
    * - DR15
      - `waves.phase_margin` took any return ratio. With its sign swapped (positive feedback) a made-up loop read 231.9 deg instead of 51.9 deg, and the 55 deg rows passed.
      - risks
@@ -148,11 +148,11 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The every-code rows are judged over the codes the force device reaches. The pm_codes testbench counts the codes that it can't reach (the force device's current at 0 V gate above the code's current) as pm_codes.unreachable_codes, and a row of the project's own, pm_codes_reachable, holds that count to zero.
      - pm_codes testbench, rows pm_n_every_code, pm_p_every_code, pm_dump_every_code, pm_codes_reachable
-     - pm_p_every_code met at 56.8 deg (full scale, slow_cold) deg and pm_dump_every_code at 70.3 deg (fast_hot) deg. pm_n_every_code open at 40.0 deg at code 1 at slow_lowres_hot, 71.8 deg or more at every other corner. pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop reads the present figures, code 1 at slow_lowres_hot being the only miss. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
+     - pm_p_every_code met at 56.8 deg (full scale, slow_cold) and pm_dump_every_code at 70.3 deg (fast_hot). pm_n_every_code open at 40.0 deg at code 1 at slow_lowres_hot, 71.8 deg or more at every other corner. pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop reads the present figures, code 1 at slow_lowres_hot being the only miss. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
    * - DR23
      - The n force device (W/L 0.75, gm/ID about 6) sat about 80 mV into triode at fast_hot, where out was 0.23 to 0.26 V, so a user copy on vbn read -5 to -10 % at a 0.2 V drain; most of master_every_corner's +5.75 % at fast_hot was the copy's drain, not calibration. Raising out to 0.43 V puts the ladder's last devices in triode.
      - risks
-     - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: 320 mV at typical, 254 mV at fast_hot, 382 mV at slow_cold (copy testbench operating points). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
+     - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: from 0.26 V at fast_hot to 0.39 V at slow_cold over the copy testbench's 20 runs (five corners, four samples each). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
      - copy testbench, rows copy_at_force_n and copy_at_force_p; taps testbench (tap 4 at 3 sigma)
      - copy_at_force_n met at 1.07 % at worst (fast_highres_cold sample 1) %. copy_at_force_p open at 2.53 % (fast_hot sample 1; 3 of 20 runs outside 1.5 %) %: the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (5.32 % at 3 sigma at fast_hot) and the p copy.
    * - DR24
