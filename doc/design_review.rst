@@ -165,7 +165,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - The specification's ranges allow crossings that no sign-off corner holds: slow and cold at both supplies, fast and hot at low supply, and passives against transistors.
      - risks
      - benches/crossings.toml adds slow_cold_high_supply, fast_hot_low_supply, slow_lowres_cold and fast_highres_hot to the sign-off corners, and `make crossings` runs each block's shortest testbench there and writes doc/crossings.md, failures too. It runs outside CI.
-     - make crossings (doc/crossings.md, 2026-12-23)
+     - make crossings (doc/crossings.md, 2026-12-24)
      - Two misses, listed as open: pm_p_full 53.5 deg at slow_cold_high_supply, and dump_level_sixteenth -10.27 mV at fast_highres_hot.
    * - DR26
      - The splitter was a schematic with estimated wire loads; the tap errors of a drawn ladder were unknown.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. Every figure is from the schematic. Figures said to come from a scratch run were read once, while the first cut was designed, from a deck that was not kept. Figures said to come from the first-cut sign-off come from `signoff run signoff/temtrim.toml` on a clean clone on 2026-12-23.
+Each entry gives what failed, why, and what was changed. Every figure is from the schematic unless an entry names the extracted splitter. Figures said to come from a scratch run were read once from a deck that was not kept; those that give no date were read while the first cut was designed. Figures said to come from the first-cut sign-off come from `signoff run signoff/temtrim.toml` on a clean clone on 2026-12-23.
 
 Logic counted every clock edge twice in ngspice
 -----------------------------------------------

@@ -93,7 +93,7 @@ The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a c
 | copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
 | comparator_offset (own, 3 sigma of 30 samples) | 6 mV | 35.5 mV at fast_hot | open |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-23) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
 ## The drawn splitter
 
