@@ -101,7 +101,7 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` took 68.5 minutes on 8 cores and 431.6 CPU-minutes (25,791 s user and 107 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; on a 2-core machine it would take about 3.6 hours, beyond CI's 120 minutes. From each run's start and end, one core a run, the shares of the simulation time were: the 17 channel runs 83.8 %, the 95 taps runs 7.7 %, the ramp-channel run 4.6 %, pm_codes 1.1 %, copy 0.9 %, and settle, offset, comparator, pm, startup, oscillator, trim, the planted fault and the splitter configuration 1.9 % together.
+The whole of `.ci/run` took 68.5 minutes on 8 cores and 431.6 CPU-minutes (25,791 s user and 107 s system, /usr/bin/time), against the 200 CPU-minutes budgeted. A later `.ci/run` of the same design on a clean clone (8 cores, 2026-12-24) took 73.9 minutes and 468.6 CPU-minutes (27,987 s user and 128 s system) and printed the same figures. On a 2-core machine it would take about 3.6 to 3.9 hours, beyond CI's 120 minutes. From each run's start and end in the first of these runs, one core a run, the shares of the simulation time were: the 17 channel runs 83.8 %, the 95 taps runs 7.7 %, the ramp-channel run 4.6 %, pm_codes 1.1 %, copy 0.9 %, and settle, offset, comparator, pm, startup, oscillator, trim, the planted fault and the splitter configuration 1.9 % together.
 
 A channel run at typical takes 140,337 timepoints (printed as channel.timepoints), against the 30,000 budgeted. It took 1373 s with eight runs side by side in the sign-off run, and 1415 s alone on the idle machine after it (`signoff sim signoff/temtrim.toml channel --corner typical`, 1410 s user and 6 s system with the splitter's extraction). The channel decks keep reltol=1e-4: at or near the kit's default tolerances the transient stopped with 'timestep too small' at some of the oscillator's trips at some corners or samples, and doc/failures.rst lists what was tried. Both rows stand in signoff/pending.
 
