@@ -130,7 +130,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Three causes in the oscillator were removed (the latched one-shot, the release hysteresis and 10 ps logic bridges; doc/failures.rst), so chgtol is gone and every testbench but the channel, ramp-channel and offset decks runs at the kit's default tolerances. The channel, ramp-channel and offset decks keep reltol=1e-4; the tolerances and circuit changes tried on 2026-12-24 to run the channel at or near the defaults are in doc/failures.rst ("Channel transient at the default tolerances"), with none kept. The channel prints `timepoints`.
      - channel testbench prints timepoints; the clean-clone .ci/run timed with /usr/bin/time
-     - Open. A channel run at typical takes 140,337 timepoints, against 30,000, and 1415 s on one core alone on the idle machine (1373 s with eight side by side in the sign-off run). The whole of .ci/run took 68.5 minutes on 8 cores and 431.6 CPU-minutes, against 200 (73.9 minutes and 468.6 CPU-minutes in a later clean-clone run of the same design, with the same figures); the 17 channel runs took 83.8 % of the simulation time, the taps runs 7.7 % and the ramp-channel run 4.6 %. On a 2-core machine it would take about 3.6 hours. Listed as channel_timepoints and ci_cpu_budget.
+     - Open. A channel run at typical takes 140,337 timepoints, against 30,000, and 1415 s on one core alone on the idle machine (1373 s with eight side by side in the sign-off run). The whole of .ci/run took 68.5 minutes on 8 cores and 431.6 CPU-minutes, against 200 (73.9 minutes and 468.6 CPU-minutes in a later clean-clone run of the same design, with the same figures); the 17 channel runs took 83.8 % of the simulation time, the taps runs 7.7 % and the ramp-channel run 4.6 %. On a 2-core machine it would take about 3.6 to 3.9 hours. Listed as channel_timepoints and ci_cpu_budget.
    * - DR20
      - From the kit's mismatch files (per device 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS), the comparator's small first-stage loads give an offset of about 11 mV sigma (9.6 mV measured at typical), 6.8 to 8.5 % of the calibrated current at 3 sigma on the 0.4 V reference. The four mismatch samples of master_trimmed can't show it.
      - blocks
@@ -154,7 +154,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: from 0.26 V at fast_hot to 0.39 V at slow_cold over the copy testbench's 20 runs (five corners, four samples each). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
      - copy testbench, rows copy_at_force_n and copy_at_force_p; taps testbench (tap 4 at 3 sigma)
-     - copy_at_force_n met at 1.07 % at worst (fast_highres_cold sample 1) %. copy_at_force_p open at 2.53 % (fast_hot sample 1; 3 of 20 runs outside 1.5 %) %: the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (5.32 % at 3 sigma at fast_hot) and the p copy.
+     - copy_at_force_n met at 1.07 % at worst (fast_highres_cold sample 1). copy_at_force_p open at 2.53 % (fast_hot sample 1; 3 of 20 runs outside 1.5 %): the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (5.32 % at 3 sigma at fast_hot) and the p copy.
    * - DR24
      - The pm, settle and taps testbenches held the master at the reset code, 7.4 uA at slow_cold and 11.7 uA at fast_hot, currents the channel never has after calibration. A search on a vector that was not saved only logged an error and left the trim at the reset code.
      - risks
