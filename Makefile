@@ -3,11 +3,11 @@
 PYTHON ?= python3
 JOBS ?= 2
 BUILD := build
-RTL := rtl/temtrim_cal.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/temtrim_cosim.sv
+RTL := rtl/temtrim_cal.sv rtl/temtrim_serial.sv rtl/temtrim_code_latch.sv rtl/temtrim_logic.sv rtl/temtrim_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test configurations check channel crossings clean
+.PHONY: all sizing rtl layout plot plots test configurations check channel crossings clean
 
 all: sizing rtl layout
 
@@ -62,3 +62,12 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# redraw the datasheet's curves from fresh runs, outside CI
+plots: all
+	signoff sim -j $(JOBS) --out $(BUILD)/plots signoff/temtrim.toml trim --samples 0 \
+		--corner typical,slow_cold,fast_hot,slow_lowres_hot,fast_highres_cold
+	signoff sim -j $(JOBS) --out $(BUILD)/plots_typical signoff/temtrim.toml channel settle taps \
+		--corner typical --samples 0
+	$(PYTHON) doc/plots.py --trim $(BUILD)/plots/spec/trim --channel $(BUILD)/plots_typical/spec/channel/typical \
+		--settle $(BUILD)/plots_typical/spec/settle/typical --taps $(BUILD)/plots_typical/spec/taps/typical --out doc

@@ -18,19 +18,19 @@ Vref vref_source 0 0.4
 Rref vref_source vref 10k
 Cref vref 0 1p
 
-* clock, reset, latch and code from the bench through kit buffers
+* clock, reset, latch and serial interface from the bench through kit buffers
+* The serial interface stays idle: reset loads the full-scale code, which the latch passes.
 Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 249.9n 500n)
 Xclk clk clk_source vbench 0 sg13g2_buf_1
 Xrst rst_n rst_source vbench 0 sg13g2_buf_1
 Xlatch latch 0 vbench 0 sg13g2_buf_1
-Xcode code_in vbench vbench 0 sg13g2_buf_1
+Xserial serial 0 vbench 0 sg13g2_buf_1
 
 * calibration logic
-Ain [code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in
-+ latch osc_clk rst_n clk]
-+ [din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 dlatch dosc drst dclk] to_logic
-Alogic [din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 dlatch dosc drst dclk]
-+ [dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
+Ain [serial serial latch osc_clk rst_n clk] [dsclk dsdi dlatch dosc drst dclk] to_logic
+Alogic [dsclk dsdi dlatch dosc drst dclk]
++ [dsdo dcal_fail
++ dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] calibration
 Aout [dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]

@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import buffer, channel, oscillator, report, splitter, startup, trim, waves  # noqa: E402
+from model import trim_law  # noqa: E402
 
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
 UP_STEP_S = 1e-6
@@ -29,6 +30,7 @@ FIGURES = {
     "channel": channel_figures("channel"),
     "channel_ramp": channel_figures("channel_ramp"),
     "trim": lambda folder: trim.figures(waves.column(table(folder, "trim"), "current")),
+    "model_trim": lambda folder: trim_law.figures(waves.column(table(folder, "trim"), "current")),
     "startup": lambda folder: startup.figures(table(folder, "startup")),
     "comparator": lambda folder: oscillator.comparator_figures(
         table(folder, "comparator"), report.environment_float("SIGNOFF_VDD")),

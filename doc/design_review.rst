@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
 
 Unless a status says otherwise, its figures come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone, which ran `signoff run signoff/temtrim.toml` on the schematic of every block but the splitter, which is simulated from its extracted layout, and `signoff run signoff/splitter.toml` on the drawn splitter alone. Figures are with nominal devices unless a status names mismatch samples. Figures that name scratch runs were read once from decks that were not kept.
 
@@ -185,6 +185,48 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - Whole-word device and net names with a reason beside each device; limits are the specification's, and measure/ prints every tap and leaves the limits to the configuration.
      - spice/temtrim_comparator.spice, spice/temtrim_ramp.spice
      - Done.
+   * - DR29
+     - A dead oscillator keeps every bit of the search, since a count of zero is never above the target, so the logic ends at trim 111111 (18.3 uA at fast_hot) and raises done as if it had calibrated.
+     - risks
+     - cal_fail, raised with done and held until reset, when any window counted zero, or when the search ends at trim 000000 or 111111 with its last count more than 2 from TARGET_COUNT. A part that needs 111111 and counts within 1 of the target is not flagged.
+     - logic bench (tb/temtrim_logic_tb.sv): a dead oscillator, and fixed counts of 79 and 77 (ends at 111111) and 81 and 83 (ends at 000000)
+     - Met: the logic bench's 108 checks pass (logic_bench 0 failures, signoff sim of the logic bench, 2026-12-24).
+   * - DR30
+     - A daisy chain of shift registers that shift on the same rising sclk edge has a hold race from one part's sdo to the next part's sdi.
+     - unjudged
+     - sdo leaves on the falling edge of sclk, so the next part holds for half an sclk period; a chain of N parts takes 12 N sclk edges.
+     - logic bench: two words shifted in during calibration, sdo read on the same edges that shift, and the flow's hold check on sclk
+     - Met: sdo gives out the previous word bit for bit, and the calibration ends at the model's code with the shifting going on.
+   * - DR31
+     - The code latch had no reset: with latch held high from power-up, the splitter code stays unknown, and so does the bias.
+     - unjudged
+     - rst_n loads full scale into the shift register and the code latch.
+     - Icarus reset test (tb/temtrim_reset_tb.sv), with latch low and with latch high from reset
+     - Met: reset_unknown 0 over 5 samples of all 35 output bits at each latch level.
+   * - DR32
+     - With the serial interface's parallel word in it, the d_cosim wrapper's output vector was 35 bits wide, and the channel stalled at its start: a 20 ns run gave 74 accepted timepoints against 159 with the old 21-bit wrapper, or did not end in 40 s, and a channel run at typical had used 49 CPU-minutes when it was ended, against 24 for a whole run before.
+     - blocks
+     - The wrapper leaves the parallel word out (23 bits: sdo, cal_fail, code, done, osc_run, osc_en, trim); the word stays a pin of temtrim_logic and of the flow.
+     - Scratch 20 ns runs of the channel deck (six at once with the 23-bit wrapper: 159 timepoints each), and the channel run at typical
+     - Fixed for the runs tried; the cause inside d_cosim was not looked into (doc/failures.rst).
+   * - DR33
+     - The logic has three asynchronous clocks (clk at 2 MHz, osc at up to about 13 MHz, sclk at 10 MHz), and the stock flow repairs one Liberty corner unless told otherwise.
+     - risks
+     - flow/config.mk gives the flow CORNERS = slow fast with HOLD_SLACK_MARGIN 0.2 ns, osc constrained at 60 ns, a 5 % derate, and the kit's track and clock-tree settings. flow/sta.tcl extracts the routed design's parasitics and times it at each Liberty corner alone.
+     - flow bench (flow/run.py): flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routed
+     - Met: setup 29.30 ns slow and 29.70 ns fast, hold 0.436 ns slow and 0.184 ns fast, 0 route violations (signoff sim of the flow bench, 2026-12-24).
+   * - DR34
+     - A model whose trim law has two parameters cannot show a trim segment of the wrong size, so the model would not move when the trim is wrong.
+     - unjudged
+     - The model's trim law gives each of the six segments its own resistance, fitted to the trim sweep by least squares.
+     - model_trim bench (the trim sweep through the model's law): row model_trim_step, and the planted fault trim_segment_units_model
+     - Met at typical: 1.83 % at code 62, the law within 0.02 % of the sweep (signoff sim of model_trim, 2026-12-24).
+   * - DR35
+     - The model's agreement with the transistors needs the channel deck inside the model bench at every corner: five more channel runs of about 24 CPU-minutes each, on a sign-off that is already at 432 to 469 CPU-minutes against 200.
+     - blocks
+     - Not built. The model's equations, its trim law and its replay of the search are built and tested; from the block figures alone it ends one trim code below the channel at typical (code 40 for 41).
+     - tests/test_model.py; model_trim
+     - Open: model_agreement, the model bench, model_mc and the frozen-trim drift are on signoff/pending.
 
 Changes to the plan
 -------------------

@@ -177,3 +177,8 @@ Channel transient at the default tolerances
 -------------------------------------------
 
 With the three causes above removed, the channel at the kit's default tolerances still stopped with 'timestep too small' at some trips (schematic with the extracted splitter, scratch runs on 2026-12-24). At fast_highres_cold it stopped at 19.4 us as the transimpedance stage left its clamp, 5 mV before the trip, after a run of 5 ns steps on the ramp. A stress testbench of the oscillator alone over 60 us stopped at all four corners tried (typical at 3.2 us). Each of these options was tried alone on it and still stopped at one corner or more: method=trap, chgtol=1e-16, abstol of 1e-10 or 1e-11, gmin=1e-10, rshunt=1e9, cshunt=1e-15, maxord=1, and itl4 of 50 or 200. With vntol=1e-5 (default 1e-6) it ran through at all four corners, in 39,737 timepoints at typical, and reltol=1e-4 ran through at the two corners it was tried at (typical and fast_hot). On the whole channel, vntol=1e-5 with abstol=1e-10 ran fast_highres_cold through in 35,900 timepoints with the same trim code and current as at reltol=1e-4 (code 52, 10.087 uA), but typical stopped at 17.9 us, and with a 10 or 20 ns step limit near 20 us; vntol=1e-4 stopped at 51.9 us. In the circuit, clamp devices with their bulk at vss (NMOS) or at vdd instead of on the summing and output nodes, or no clamps, did not cure it: at vntol=1e-5 and abstol=1e-10 typical stopped at 53.9, 6.0 and 58.1 us, and fast_highres_cold with the NMOS clamps at 46.5 us. With reltol=3e-4 added, typical ran through in 57,911 timepoints, but in a screen of the sign-off's channel runs 7 stopped before any had finished, and the screen was ended. At reltol=1e-4, raising the truncation tolerance from 7 to 20 (xtrtol) stopped typical at 26.2 us; at 50, typical ran through in 43,225 timepoints with the same code and current, but in the same screen 2 runs stopped before any had finished. The stops that ngspice gave no node for ('cause unrecorded') came as the transimpedance output rose out of its clamp towards the first gain inverter's threshold. At reltol=1e-4, the KLU solver (.options klu) took 140,310 timepoints and 1424 s at typical, no faster than the default solver's 140,337 and 1415 s, and method=trap took 99,832 timepoints and 1312 s but ended one trim code lower (code 40 for 41, -0.36 % for +0.92 %), so one decision moved. None of these changes was kept: the channel decks keep reltol=1e-4 with gear, which ran all 18 channel runs of the sign-off run through.
+
+Channel stalled by a wide d_cosim output
+----------------------------------------
+
+With the serial interface, the d_cosim wrapper first carried the shift register's parallel word too, 35 output bits. The channel run at typical (four mismatch samples beside it) had used 49 CPU-minutes each when it was ended, against 24 for a whole run before. Scratch runs of the channel deck to 20 ns then either did not end in 40 s or ended with 74 accepted timepoints, against 159 with the earlier 21-bit wrapper, and which of the two happened changed from run to run and with the load of the machine. A 1 ps delay on the wrapper's inputs did not help (six runs, none ended). With the word left out of the wrapper (23 bits), six runs at once each gave 159 timepoints. The word stays a pin of temtrim_logic, of its benches and of the flow. Why a wider vector stalls d_cosim was not looked into; the runs point at widths over 32 bits, but 33 to 34 bits were not tried.

@@ -13,7 +13,8 @@ module temtrim_cal #(
     output logic [5:0] trim,
     output logic       osc_en,
     output logic       osc_run,
-    output logic       done
+    output logic       done,
+    output logic       cal_fail
 );
 
     localparam int WINDOW_CYCLES = 16;
@@ -30,6 +31,10 @@ module temtrim_cal #(
     logic [COUNT_BITS-1:0] gray;
     logic [COUNT_BITS-1:0] gray_next;
     logic [COUNT_BITS-1:0] count;
+    logic [5:0] trim_decided;
+    logic [COUNT_BITS-1:0] distance;
+    logic       dead_window;
+    logic       count_lost;
 
     // release reset synchronously to clk
     always_ff @(posedge clk or negedge rst_n)
@@ -60,6 +65,21 @@ module temtrim_cal #(
 
     assign count = gray_to_binary(gray);
 
+    // the trim as this window's decision leaves it
+    always_comb begin
+        trim_decided = trim;
+        // more edges than the target means too much current
+        if (count > COUNT_BITS'(TARGET_COUNT)) trim_decided[bit_index] = 1'b0;
+    end
+
+    // how far this window's count is from the target
+    assign distance = (count > COUNT_BITS'(TARGET_COUNT)) ? count - COUNT_BITS'(TARGET_COUNT)
+                                                          : COUNT_BITS'(TARGET_COUNT) - count;
+
+    // the search can't have worked: an oscillator that gave no edge in this window, or a last
+    // window at an end of the trim more than 2 counts from the target
+    assign count_lost = (trim_decided == 6'b111111 || trim_decided == 6'b000000) && distance > 2;
+
     // sequence the search
     always_ff @(posedge clk or posedge run_n)
         if (run_n) begin
@@ -70,6 +90,8 @@ module temtrim_cal #(
             osc_en      <= 1'b1;
             osc_run     <= 1'b0;
             done        <= 1'b0;
+            cal_fail    <= 1'b0;
+            dead_window <= 1'b0;
             count_clear <= 1'b1;
         end else begin
             case (state)
@@ -87,12 +109,14 @@ module temtrim_cal #(
                     end
                 end
                 DECIDE: begin
-                    // more edges than the target means too much current
-                    if (count > COUNT_BITS'(TARGET_COUNT)) trim[bit_index] <= 1'b0;
+                    trim[bit_index] <= trim_decided[bit_index];
                     count_clear <= 1'b1;
+                    if (count == '0) dead_window <= 1'b1;
                     if (bit_index == 3'd0) begin
-                        osc_en <= 1'b0;
-                        done   <= 1'b1;
+                        osc_en   <= 1'b0;
+                        done     <= 1'b1;
+                        // raised with done, and held until reset
+                        cal_fail <= dead_window || count == '0 || count_lost;
                         state  <= FINISHED;
                     end else begin
                         trim[bit_index - 1'b1] <= 1'b1;

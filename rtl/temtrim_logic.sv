@@ -10,18 +10,26 @@ module temtrim_logic #(
     input  logic        rst_n,
     input  logic        osc,
     input  logic        latch,
-    input  logic [11:0] code_in,
+    input  logic        sclk,
+    input  logic        sdi,
     output logic [5:0]  trim,
     output logic        osc_en,
     output logic        osc_run,
     output logic        done,
+    output logic        cal_fail,
+    output logic [11:0] word,
+    output logic        sdo,
     output logic [11:0] code
 );
 
     temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) calibration (
-        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done
+        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done, .cal_fail
     );
 
-    temtrim_code_latch code_latch (.latch, .code_in, .code);
+    temtrim_serial serial (.sclk, .rst_n, .sdi, .word, .sdo);
+
+    // the splitter code follows the shift register while latch is low, and holds while it is high;
+    // both are full scale in reset
+    temtrim_code_latch code_latch (.rst_n, .latch, .code_in(word), .code);
 
 endmodule

@@ -1,0 +1,30 @@
+# Temtrim logic: three clocks, asynchronous to one another
+#   clk   2 MHz calibration clock
+#   osc   the relaxation oscillator, constrained at 60 ns: its first window at fast_hot runs near
+#         77 ns, and shorter at the fast and hot crossing at low supply
+#   sclk  10 MHz serial clock
+current_design temtrim_logic
+
+set clk_period 500
+create_clock -name clk -period $clk_period [get_ports clk]
+create_clock -name osc -period 60 [get_ports osc]
+create_clock -name sclk -period 100 [get_ports sclk]
+set_clock_groups -asynchronous -group {clk} -group {osc} -group {sclk}
+
+# 5 % derate on every delay
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# serial data: 20 % of sclk on either side; sdo leaves on the falling edge
+set_input_delay 20 -clock sclk [get_ports sdi]
+set_output_delay 20 -clock sclk [get_ports {sdo word[*] code[*]}]
+
+# calibration outputs into the analog blocks: 20 % of clk
+set_output_delay 100 -clock clk [get_ports {trim[*] osc_en osc_run done cal_fail}]
+
+# rst_n asserts asynchronously and its release is synchronised in the clk domain; latch is a
+# static user control of the code latch. Neither has a clock to time against.
+set_false_path -from [get_ports {rst_n latch}]
+
+set_load 0.01 [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {sdi rst_n latch}]

@@ -1,0 +1,133 @@
+"""The channel model's equations: known answers, and parameters it must refuse"""
+import math
+
+import pytest
+
+from model import blocks, collect, trim_law
+from model.temtrim_model import (Channel, Master, ModelError, Oscillator, TRIM_CODES, drift_pct, error_pct,
+                                 search)
+
+
+def test_master_ends_and_law():
+    master = Master.from_ends(5.0, 10.0)
+    assert master.current(0) == pytest.approx(5.0)
+    assert master.current(63) == pytest.approx(10.0)
+    # 1/I falls by 0.1/63 per code: code 32 sits 31 codes above 0
+    assert 1 / master.current(32) == pytest.approx(0.2 - 32 * 0.1 / 63)
+
+
+def test_master_largest_step_at_the_top():
+    step, code = Master.from_ends(5.0, 10.0).largest_step_pct()
+    assert code == 62
+    assert step == pytest.approx(100 * (0.1 / 63) / 0.1, rel=1e-3)
+
+
+def test_master_fit_recovers_a_wrong_segment():
+    # segment 5 of 34 units instead of 32: the carry from 31 to 32 steps three units at once
+    unit = 0.001
+    segments = [unit * (1 << bit) for bit in range(5)] + [34 * unit]
+    truth = Master(0.1, tuple(segments))
+    law = Master.fit([truth.current(code) for code in range(TRIM_CODES)])
+    assert law.r_segments[5] == pytest.approx(34 * unit)
+    step, code = law.largest_step_pct()
+    assert code == 31
+    assert step == pytest.approx(100 * (3 * unit) / (0.1 + 31 * unit), rel=1e-3)
+
+
+def test_trim_law_figures():
+    master = Master.from_ends(6.0, 12.0)
+    figures = trim_law.figures([master.current(code) for code in range(TRIM_CODES)])
+    assert figures["step_max_code"] == 62
+    assert figures["law_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [[1.0] * 63, [float("nan")] + [1.0] * 63, [0.0] * 64])
+def test_master_fit_refuses(currents):
+    with pytest.raises(ModelError):
+        Master.fit(currents)
+
+
+@pytest.mark.parametrize("low, high", [(10.0, 5.0), (None, 5.0), (-1.0, 5.0), (5.0, float("inf"))])
+def test_master_refuses_ends(low, high):
+    with pytest.raises(ModelError):
+        Master.from_ends(low, high)
+
+
+def test_oscillator_fit_and_count():
+    # C Vref = 1000 fC, dead time 2 ns: 102 ns at 10 uA, 52 ns at 20 uA
+    oscillator = Oscillator.fit((10.0, 102.0), (20.0, 52.0), delay_ns=1.0)
+    assert oscillator.charge_fc == pytest.approx(1000.0)
+    assert oscillator.dead_ns == pytest.approx(2.0)
+    # first edge at 101 ns, then every 102 ns: edges up to 8000 ns are 1 + floor(7899 / 102) = 78
+    assert oscillator.count(10.0) == 78
+    assert oscillator.count(10.0, window_ns=100.0) == 0
+
+
+def test_oscillator_offset_slows_the_ramp():
+    plain = Oscillator(1000.0, 2.0, 1.0)
+    offset = Oscillator(1000.0, 2.0, 1.0, offset_v=0.004)
+    assert offset.ramp_ns(10.0) == pytest.approx(1.01 * plain.ramp_ns(10.0))
+
+
+@pytest.mark.parametrize("kwargs", [{"charge_fc": -1.0}, {"dead_ns": float("nan")}, {"offset_v": 0.5}])
+def test_oscillator_refuses(kwargs):
+    parameters = {"charge_fc": 1000.0, "dead_ns": 2.0, "delay_ns": 1.0} | kwargs
+    with pytest.raises(ModelError):
+        Oscillator(**parameters)
+
+
+def test_search_keeps_bits_at_or_below_the_target():
+    # a count that equals the code: the search ends on the target itself, and from above it falls
+    code, decisions = search(lambda trial: trial, target=37)
+    assert code == 37
+    assert [trial for trial, _, _ in decisions] == [32, 48, 40, 36, 38, 37]
+    assert decisions[1] == (48, 48, 11)
+
+
+def test_channel_calibrates_to_the_count():
+    master = Master.from_ends(5.0, 15.0)
+    oscillator = Oscillator(1000.0, 2.0, 1.0)
+    code, current, decisions = Channel(master, oscillator, bias_gain=0.5).calibrate()
+    assert oscillator.count(master.current(code)) <= 80 < oscillator.count(master.current(code + 1))
+    assert current == pytest.approx(0.5 * master.current(code))
+    assert len(decisions) == 6
+
+
+def test_error_and_drift():
+    assert error_pct(10.5) == pytest.approx(5.0)
+    assert error_pct(9.9, mim_scale=0.9) == pytest.approx(10.0)
+    assert drift_pct(9.0, 10.0) == pytest.approx(-10.0)
+    with pytest.raises(ModelError):
+        error_pct(10.0, mim_scale=0)
+
+
+def test_block_figures_file():
+    channels = blocks.channels()
+    assert {"typical", "slow_cold", "fast_hot", "slow_lowres_hot", "fast_highres_cold"} <= set(channels)
+    code, current, _ = channels["typical"].calibrate()
+    assert 0 < code < 63
+    assert 9.0 < current < 11.0
+
+
+def test_block_figures_missing_figure(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text("corner,bench,figure,value\ntypical,trim,span_low_ua,6.6\n")
+    with pytest.raises(ModelError, match="span_high_ua"):
+        blocks.read(path)
+    path.write_text("corner,bench,figure,value\ntypical,trim,span_low_ua,six\n")
+    with pytest.raises(ModelError):
+        blocks.read(path)
+
+
+def test_collect_parses_and_refuses():
+    lines = ["trim typical: span_low_ua=6.6, span_high_ua=14.2",
+             "oscillator typical: period_ns=99.6, dead_ns=2.3, ichg_ua=9.94",
+             "comparator typical: delay_ns=0.94",
+             "row trim_step, met: 1.8 % at typical"]
+    figures = collect.parse(lines)
+    assert figures[("typical", "oscillator")]["dead_ns"] == 2.3
+    with pytest.raises(collect.CollectError):
+        collect.parse(lines[:2])
+    with pytest.raises(collect.CollectError):
+        collect.parse(["trim typical: span_low_ua=abc"] + lines[1:3])
+    assert math.isclose(figures[("typical", "trim")]["span_high_ua"], 14.2)

@@ -15,16 +15,17 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. Several rows are still open (see Results and signoff/pending), and the Python model, the rest of the logic with its flow, and the datasheet are not built yet.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench, its Monte Carlo and noise estimate are not built yet. The user guide is doc/datasheet.rst.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, KLayout with its Python module (the kit's PCell for the splitter unit and the kit's DRC deck), Magic and netgen (the LVS of the drawn splitter), Python 3.11 with NumPy 2.0 or later, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, KLayout with its Python module (the kit's PCell for the splitter unit and the kit's DRC deck), Magic and netgen (the LVS of the drawn splitter), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD (the logic's flow), Python 3.11 with NumPy 2.0 or later, gdstk and pytest (matplotlib for `make plots` alone), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Sweeps the gm/ID and delay tables into build/sizing, compiles the logic for d_cosim and draws the splitter into build/gds/temtrim_splitter.gds (`make layout` alone) |
 | `make plot` | Redraws doc/splitter_layout.png from the drawn splitter |
+| `make plots` | Runs the trim bench at every corner and the channel, settle and taps benches at typical, then redraws the datasheet's curves in doc/ with doc/plots.py; not part of CI |
 | `make channel` | Runs the whole channel at the typical corner and prints its figures with its four mismatch samples side by side |
 | `make crossings` | Runs each block's shortest testbenches at the crossings that the specification's ranges allow and writes doc/crossings.md, misses too; not part of CI |
 | `make check` | Builds, runs the project's own tests, prints the open items, then runs `signoff run` on every configuration in signoff/, and fails when there is none |
@@ -41,7 +42,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 | temtrim_ramp | vdd vss ichg ramp trip osc run | 2.36 pF cap_cmim, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
 | temtrim_comparator | vdd vss inp inn out icomp | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. Its output is held low when icomp is cut. |
 
-The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The calibration logic is rtl/temtrim_cal.sv with the code latch in rtl/temtrim_code_latch.sv. In the testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv).
+The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The logic (rtl/temtrim_logic.sv) joins the calibration (rtl/temtrim_cal.sv), the serial shift register (rtl/temtrim_serial.sv) and the code latch (rtl/temtrim_code_latch.sv). In the channel testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv), whose output vector leaves out the shift register's word (doc/failures.rst).
 
 ## Calibration sequence
 
@@ -92,6 +93,13 @@ The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a c
 | copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
 | copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
 | comparator_offset (own, 3 sigma of 30 samples) | 6 mV | 35.5 mV at fast_hot | open |
+| logic_bench | 0 failures | 0 of 108 checks (signoff sim, 2026-12-24) | met |
+| logic_reset | 0 unknown outputs | 0 (signoff sim, 2026-12-24) | met |
+| flow_setup_slow, flow_setup_fast | 0 ns | 29.30 ns, 29.70 ns (routed logic, signoff sim, 2026-12-24) | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic, signoff sim, 2026-12-24) | met |
+| flow_routed | 0 violations | 0 (signoff sim, 2026-12-24) | met |
+| model_trim_step (own) | 2 % | 1.83 % at typical (model's law on the schematic's trim sweep, signoff sim, 2026-12-24) | met at typical |
+| model_agreement | -2 to 2 % | not built | open |
 
 The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
@@ -109,4 +117,4 @@ A channel run at typical takes 140,337 timepoints (printed as channel.timepoints
 
 Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/: known answers, worst cases in both orders, and garbled or missing inputs that must fail. The configuration signoff/temtrim.toml includes the specification's limits and adds the project's own rows from the design review (doc/design_review.rst); signoff/splitter.toml does the same for the drawn splitter. The planted faults are patches under tests/faults/ that signoff applies to a copy of the project. Design failures met on the way are in doc/failures.rst.
 
-The Python model, the rest of the logic with its self-checking bench and its OpenROAD flow, and the datasheet are not built yet. They stand in signoff/pending with the rows that are not met.
+The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's agreement bench, its Monte Carlo, the frozen-trim drift and the bias noise from .noise are not built yet; they stand in signoff/pending with the rows that are not met.
