@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import waves  # noqa: E402
+from measure import buffer, waves  # noqa: E402
 
 SIZE = (6.0, 3.6)
 DPI = 90
@@ -32,6 +32,14 @@ def save(figure, path):
     print(f"plots: wrote {path}")
 
 
+def label(axis, xlabel, ylabel, title, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    if legend:
+        axis.legend(fontsize=7)
+
+
 def trim_curve(folder, out):
     figure, axis = plt.subplots(figsize=SIZE)
     corners = sorted(p for p in Path(folder).iterdir() if (p / "trim.txt").exists())
@@ -41,10 +49,7 @@ def trim_curve(folder, out):
         current = waves.column(waves.read_wrdata(corner / "trim.txt"), "current")
         axis.plot(range(len(current)), current, label=corner.name)
     axis.axhline(10.0, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("master current (uA)")
-    axis.set_title("Master current against trim code (schematic, trim bench)")
-    axis.legend(fontsize=7)
+    label(axis, "trim code", "master current (uA)", "Master current against trim code (schematic, trim bench)")
     save(figure, out / "plot_trim.png")
 
 
@@ -71,23 +76,20 @@ def settling(folder, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for name in ("copy_n", "copy_p"):
         axis.plot(time, 1e6 * abs(waves.column(table, name)), label=name, linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("copy current (uA)")
-    axis.set_title("Code step 1/16 to full scale and back into 10 pF (typical, settle bench)")
-    axis.legend(fontsize=7)
+    label(axis, "time (us)", "copy current (uA)",
+          "Code step 1/16 to full scale and back into 10 pF (typical, settle bench)")
     save(figure, out / "plot_settle.png")
 
 
 def tap_errors(folder, out):
-    table = waves.read_wrdata(Path(folder) / "taps.txt")
-    taps = [int(round(t)) for t in waves.column(table, "tap")]
-    errors = [waves.tap_error_pct(o, i, t, len(taps)) for t, i, o in
-              zip(taps, waves.column(table, "input_current"), waves.column(table, "tap_current"))]
+    # the taps bench's own figures, err0_pct to err11_pct
+    figures = buffer.tap_figures(waves.read_wrdata(Path(folder) / "taps.txt"),
+                                 waves.read_wrdata(Path(folder) / "taps_levels.txt"))
+    taps = list(range(buffer.TAPS))
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.bar(taps, errors)
-    axis.set_xlabel("tap (bit of the code)")
-    axis.set_ylabel("error against its ideal share (%)")
-    axis.set_title("Tap errors, untrimmed, nominal devices (typical, taps bench)")
+    axis.bar(taps, [figures[f"err{tap}_pct"] for tap in taps])
+    label(axis, "tap (bit of the code)", "error against its ideal share (%)",
+          "Tap errors, untrimmed, nominal devices (typical, taps bench)", legend=False)
     save(figure, out / "plot_taps.png")
 
 
