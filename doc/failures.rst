@@ -182,3 +182,8 @@ Channel stalled by a wide d_cosim output
 ----------------------------------------
 
 With the serial interface, the d_cosim wrapper first carried the shift register's parallel word too, 35 output bits. The channel run at typical (four mismatch samples beside it) had used 49 CPU-minutes each when it was ended, against 24 for a whole run before. Scratch runs of the channel deck to 20 ns then either did not end in 40 s or ended with 74 accepted timepoints, against 159 with the earlier 21-bit wrapper, and which of the two happened changed from run to run and with the load of the machine. A 1 ps delay on the wrapper's inputs did not help (six runs, none ended). With the word left out of the wrapper (23 bits), six runs at once each gave 159 timepoints. The word stays a pin of temtrim_logic, of its benches and of the flow. Why a wider vector stalls d_cosim was not looked into; the runs point at widths over 32 bits, but 33 to 34 bits were not tried.
+
+Logic bench left on the old trim law
+------------------------------------
+
+When the model's master went from a geometric law (current at code 63 and a step ratio) to the segmented law (a fixed resistance and one resistance per trim bit), the generator of the logic bench's corner table still read the old law's fields. The bench was not rerun after the change, and no test ran the generator, so the sign-off in CI could not measure logic_bench or logic_reset, and the planted SAR-decision fault could not be judged. The generator now writes each corner's segments, the bench's oscillator sums them as the model does, and a test runs the generator on the committed block figures. After the fix, `signoff sim signoff/temtrim.toml logic` gave 0 failures of 108 checks and 0 unknown bits (2026-12-24).

@@ -32,10 +32,14 @@ def table(corners):
                                  f"code {trial}, so the bench can't call its count")
         master, oscillator = channel.master, channel.oscillator
         counts = ", ".join(str(count) for _, count, _ in decisions)
+        segments = ", ".join(repr(r) for r in master.r_segments)
+        # the ramp's charge to the reference plus the comparator's offset, as Oscillator.ramp_ns takes it
+        charge = oscillator.charge_fc * (1 + oscillator.offset_v / oscillator.vref_v)
         lines += [f"        {number}: begin  // {name}",
                   f"            corner_name = \"{name}\";",
-                  f"            i_top_ua = {master.i_top_ua!r}; step_ratio = {master.step_ratio!r};",
-                  f"            charge_fc = {oscillator.charge_fc!r}; dead_ns = {oscillator.dead_ns!r};"
+                  f"            r_fixed = {master.r_fixed!r}; r_segment = '{{{segments}}};"
+                  f" osc_ratio = {channel.osc_ratio!r};",
+                  f"            charge_fc = {charge!r}; dead_ns = {oscillator.dead_ns!r};"
                   f" delay_ns = {oscillator.delay_ns!r};",
                   f"            expect_code = {code};",
                   f"            expect_counts = '{{{counts}}};",

@@ -1,7 +1,8 @@
 // Self-checking bench of the Temtrim logic around the channel model
 //
 // The oscillator follows the model's equations from the trim code (model/temtrim_model.py):
-//   I = i_top / (1 + (63 - trim) step_ratio),  first edge C Vref / I + delay,  period C Vref / I + dead,
+//   1 / I = r_fixed + sum over k of (1 - trim[k]) r_segment[k]  (segmented trim, in 1/uA),
+//   the ramp's current osc_ratio I,  first edge C Vref / (osc_ratio I) + delay,  period ... + dead,
 // with each corner's parameters and the model's search written into corners.svh by model/tb_corners.py.
 // Cases: the search at every corner, reset in mid-calibration, a code shifted in during calibration,
 // and the fail flag at both ends of the trim and with a dead oscillator. Each failed check prints
@@ -32,7 +33,8 @@ module temtrim_logic_tb;
 
     // corner parameters and the model's expectations
     string corner_name;
-    real i_top_ua, step_ratio, charge_fc, dead_ns, delay_ns;
+    real r_fixed, osc_ratio, charge_fc, dead_ns, delay_ns;
+    real r_segment [BITS];
     int expect_code;
     int expect_counts [BITS];
     `include "corners.svh"
@@ -55,7 +57,10 @@ module temtrim_logic_tb;
     real fixed_period_ns;
 
     function automatic real ramp_ns(input logic [5:0] code);
-        return charge_fc / (i_top_ua / (1.0 + (63 - code) * step_ratio));
+        real resistance = r_fixed;
+        for (int k = 0; k < BITS; k++)
+            if (!code[k]) resistance += r_segment[k];
+        return charge_fc / (osc_ratio / resistance);
     endfunction
 
     // the ramp is held discharged while osc_run is low; the first edge of a window comes one

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from model import blocks, collect, trim_law
+from model import blocks, collect, tb_corners, trim_law
 from model.temtrim_model import (Channel, Master, ModelError, Oscillator, TRIM_CODES, drift_pct, error_pct,
                                  search)
 
@@ -131,3 +131,28 @@ def test_collect_parses_and_refuses():
     with pytest.raises(collect.CollectError):
         collect.parse(["trim typical: span_low_ua=abc"] + lines[1:3])
     assert math.isclose(figures[("typical", "trim")]["span_high_ua"], 14.2)
+
+
+def test_tb_corners_writes_the_segmented_law():
+    """The logic bench's table carries each corner's segments, and its ramp gives the model's count."""
+    channels = blocks.channels()
+    text = tb_corners.table(channels)
+    assert text.count("r_segment = '{") == len(channels) == 5
+    assert "i_top_ua" not in text
+    channel = channels["typical"]
+    code, _, decisions = channel.calibrate()
+    assert f"expect_code = {code};" in text
+    # the ramp that the bench forms from r_fixed, r_segment and charge_fc, at the trial codes
+    for trial, count, _ in decisions:
+        resistance = channel.master.r_fixed + sum(r for bit, r in enumerate(channel.master.r_segments)
+                                                  if not (trial >> bit) & 1)
+        ramp = channel.oscillator.charge_fc * resistance
+        assert ramp == pytest.approx(channel.oscillator.ramp_ns(channel.master.current(trial)), rel=1e-12)
+        assert channel.count(trial) == count
+
+
+def test_tb_corners_refuses_a_missing_figure(tmp_path):
+    bad = tmp_path / "figures.csv"
+    bad.write_text("corner,bench,figure,value\ntypical,trim,span_low_ua,8.5\n")
+    with pytest.raises(ModelError):
+        tb_corners.table(blocks.channels(bad))
