@@ -10,6 +10,9 @@ Iref mref 0 10u
 XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMrep ichg 0 mout vdd sg13_lv_pmos w=10u l=5u
+* Hold the mirror's gate as the master's gate line holds the copy's in the channel: with the gate
+* node bare, 2 of 90 mismatch samples of model_mc stopped with 'timestep too small' at mref
+Cmref mref vdd 2p
 
 * Sink the comparator bias through an NMOS mirror
 Ibias vdd nref 10u

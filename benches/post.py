@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import buffer, channel, oscillator, report, splitter, startup, trim, waves  # noqa: E402
+from measure import buffer, channel, noise, oscillator, report, splitter, startup, trim, waves  # noqa: E402
 from model import trim_law  # noqa: E402
 
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
@@ -42,6 +42,8 @@ FIGURES = {
     "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), UP_STEP_S, DOWN_STEP_S),
     "copy": lambda folder: buffer.copy_figures(table(folder, "copy")),
     "splitter": lambda folder: splitter.figures(table(folder, "splitter")),
+    "noise": lambda folder: noise.figures(
+        table(folder, "noise"), report.one_number((folder / "run.log").read_text(), r"^copy_ua = (\S+)$", "copy_ua")),
 }
 
 

@@ -87,8 +87,8 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
    * - Oscillator period at 10 uA
-     - 89.7 to 111.0 ns; comparator delay 1.41 ns at most
-     - schematic, oscillator and comparator benches, sign-off run
+     - 89.7 to 111.2 ns; comparator delay 1.41 ns at most
+     - schematic, oscillator and comparator benches, signoff sim at five corners, 2026-12-24 (testbench mirror with 2 pF on its gate)
    * - Comparator offset, 3 sigma of 30 samples
      - 35.5 mV at fast_hot (limit 6 mV: not met)
      - schematic, offset bench, sign-off run
@@ -101,11 +101,24 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
    * - Bias settling, 1/16 to full scale into 10 pF
      - 2.24 us up, 2.36 us down (slow_lowres_hot)
      - extracted splitter, settle bench, sign-off run
+   * - Calibrated error, 3 sigma of 30 samples
+     - -9.56 % at typical (mean -1.42 %, sigma 2.71 %), -9.56 % at slow_cold, -8.48 % at fast_hot (limit ±8 %: not met)
+     - model fed with each sample's schematic trim sweep and oscillator runs, model_mc bench, signoff sim, 2026-12-24
+   * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
+     - 1.59 to 1.86 nA rms, 166 to 173 ppm of the copy's current (1.69 nA at typical); 178 to 208 pA per root hertz at 10 Hz, 18.6 to 21.5 at 1 kHz
+     - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-24
+   * - Drift after calibration at 27 C, trim frozen
+     - -8.39 to -8.66 % at 0 C, +13.33 to +14.67 % at 70 C (about +0.32 %/K)
+     - model's code from schematic trim and oscillator runs at 27 C, then the schematic trim sweep at 0 and 70 C, model_drift bench, signoff sim at the five corners' process and supply, 2026-12-24
    * - Logic timing
      - setup slack 29.30 ns (slow) and 29.70 ns (fast), hold slack 0.436 ns (slow) and 0.184 ns (fast), 0 route violations
      - routed logic, flow bench (signoff sim)
 
-Not made yet, and so not quoted: the model's calibrated error at 3 sigma, the bias noise from .noise, and the drift of the current with temperature after calibration with the trim frozen. The plan estimates that drift at about +0.3 %/K from the master's PTAT-over-rppd law; no run has shown it.
+The calibrated error at 3 sigma comes from the model, not from channel runs: each mismatch sample's trim sweep and oscillator (at 9 and 11 uA) are simulated, and the model replays the search on them. The copies and the buffer mirror do not enter it. By the offset bench's 3-sigma figure (35.5 mV at fast_hot, 8.9 % of the 0.4 V reference), the comparator's offset would account for most of it; the split between the blocks was not run. At slow_cold 2 of the 30 samples ended at trim 63, and at fast_hot 1 ended at trim 0.
+
+The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Pulse rst_n to calibrate again after the temperature has moved; the bias steps while the trim searches (57.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; whether the rppd resistors' own noise enters it was not looked into.
+
+Not made yet, and so not quoted: the model's agreement with the channel at each corner.
 
 Bias copies
 -----------

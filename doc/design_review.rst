@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck, DR36 and DR37 from the model's mismatch bench, and DR38 from its drift bench. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
 
 Unless a status says otherwise, its figures come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone, which ran `signoff run signoff/temtrim.toml` on the schematic of every block but the splitter, which is simulated from its extracted layout, and `signoff run signoff/splitter.toml` on the drawn splitter alone. Figures are with nominal devices unless a status names mismatch samples. Figures that name scratch runs were read once from decks that were not kept.
 
@@ -226,7 +226,25 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Not built. The model's equations, its trim law and its replay of the search are built and tested; from the block figures alone it ends one trim code below the channel at typical (code 40 for 41).
      - tests/test_model.py; model_trim
-     - Open: model_agreement, the model bench, model_mc and the frozen-trim drift are on signoff/pending.
+     - Open: model_agreement, the model bench and the frozen-trim drift are on signoff/pending; model_mc is built (DR36).
+   * - DR36
+     - Four channel samples at three corners can't state the calibrated current's yield. Fed through the model, each mismatch sample's own trim sweep and oscillator runs give the calibrated error at 3 sigma: -9.56 % at typical (mean -1.42 %, sigma 2.71 %), -9.56 % at slow_cold and -8.48 % at fast_hot, against the ±8 % of the master current's row. At slow_cold 2 samples of 30 end at trim 63, and at fast_hot 1 ends at trim 0.
+     - risks
+     - None yet in the circuit. The comparator's offset (35.5 mV at 3 sigma at fast_hot, 8.9 % of the 0.4 V reference) alone uses more than the band; its three attempts are under comparator_offset.
+     - model_mc bench (model/mc.py, 30 samples at typical, slow_cold and fast_hot): own row model_calibrated_error
+     - Open, on signoff/pending with its figure (signoff sim of model_mc, 2026-12-24; schematic blocks through the model).
+   * - DR37
+     - The oscillator's figures time the ramp from its 0.4 V crossing. Under mismatch a comparator with a negative offset trips below 0.4 V, the ramp never reaches it, and the measurement fails: 13 of 30 samples at typical in a first run of model_mc.
+     - blocks
+     - model_mc times the ramp with no threshold assumed (measure/oscillator.py, ramp_timing): the first osc edge after the ramp's extrapolated start, and the period, at 9 and 11 uA, fitted by the model's oscillator law. The oscillator bench, run at nominal devices only, keeps its 0.4 V figures.
+     - tests/test_oscillator.py (trips at 0.37 V and 0.43 V, a later release, a stopped osc, a flat ramp); model_mc at 30 samples at three corners
+     - Fixed: 90 of 90 samples measured (signoff sim of model_mc, 2026-12-24).
+   * - DR38
+     - After calibration the logic holds the trim, and the master's core is PTAT over rppd: with the trim frozen at the code found at 27 C, the current moves -8.39 to -8.66 % at 0 C and +13.33 to +14.67 % at 70 C over the five corners' process and supply, about +0.32 %/K, so a part calibrated at one end of the range leaves the ±8 % band at the other.
+     - risks
+     - None in the circuit: the specification quotes the current after calibration at each corner. The datasheet gives the drift and tells the user to pulse rst_n after the temperature has moved.
+     - model_drift bench (model/drift.py): the model's code from the trim and oscillator runs at 27 C, then the trim sweep at 0 and 70 C
+     - Stated in the datasheet (signoff sim of model_drift at five corners, 2026-12-24; schematic).
 
 Changes to the plan
 -------------------

@@ -187,3 +187,13 @@ Logic bench left on the old trim law
 ------------------------------------
 
 When the model's master went from a geometric law (current at code 63 and a step ratio) to the segmented law (a fixed resistance and one resistance per trim bit), the generator of the logic bench's corner table still read the old law's fields. The bench was not rerun after the change, and no test ran the generator, so the sign-off in CI could not measure logic_bench or logic_reset, and the planted SAR-decision fault could not be judged. The generator now writes each corner's segments, the bench's oscillator sums them as the model does, and a test runs the generator on the committed block figures. After the fix, `signoff sim signoff/temtrim.toml logic` gave 0 failures of 108 checks and 0 unknown bits (2026-12-24).
+
+Oscillator timed from a threshold that a sample never reaches
+-------------------------------------------------------------
+
+The first cut of model_mc took the oscillator's period and dead time from the ramp's 0.4 V crossings, as the oscillator bench does at nominal devices. With mismatch, a comparator whose offset is negative trips below 0.4 V, so the ramp never crossed it and 13 of 30 samples at typical failed to measure. model_mc now times the first osc edge from the ramp's extrapolated start and the period between osc edges, at two currents, and fits the model's charge, dead time and delay from those.
+
+Oscillator testbench stopped at its mirror's gate
+-------------------------------------------------
+
+At the default tolerance, 5 of 90 mismatch samples of model_mc stopped with 'timestep too small' in the oscillator testbench, and with reltol=1e-4 2 still did (slow_cold sample 7 and fast_hot sample 28 at 9 uA), at node mref, the gate of the testbench's own current mirror, which had no capacitance beyond its devices'. The mirror's gate now has 2 pF to vdd, as the master's gate line holds the copy in the channel, and model_mc runs at reltol=1e-4: all 90 samples ran. In the oscillator bench at nominal devices the periods moved by 0.12 % at most and the dead times by up to 3.9 % (block figures regenerated from a run of 2026-12-24); the model's codes from the block figures stayed the same at all five corners.

@@ -9,12 +9,15 @@ violations and the logic's areas. Exits non-zero when the flow or a timing run f
 is missing.
 """
 import json
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import report  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 FLOW_TIMEOUT_S = 1800
@@ -26,18 +29,11 @@ class FlowError(RuntimeError):
 
 
 def slack(log, kind):
-    """The figure of 'worst slack max|min N' in a timing log."""
-    found = re.findall(rf"^worst slack {kind} (\S+)$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise FlowError(f"the timing log has {len(found)} 'worst slack {kind}' lines, not 1")
+    """The figure of 'worst slack max|min N' in a timing log; an infinite slack means that nothing was timed."""
     try:
-        value = float(found[0])
-    except ValueError as error:
-        raise FlowError(f"unparsed slack {found[0]!r}") from error
-    # an infinite slack means that nothing was timed
-    if not math.isfinite(value):
-        raise FlowError(f"worst slack {kind} is {found[0]}: no path was timed")
-    return value
+        return report.one_number(log, rf"^worst slack {kind} (\S+)$", f"worst slack {kind}")
+    except MeasureError as error:
+        raise FlowError(f"the timing log: {error}") from None
 
 
 def metric(metrics, key):

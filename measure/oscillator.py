@@ -45,3 +45,26 @@ def oscillator_figures(table, vdd):
         "ramp_supply_ua": -1e6 * waves.mean_between(time, waves.column(table, "i(vramp)"), first, last),
         "ichg_ua": 1e6 * waves.mean_between(time, waves.column(table, "ichg"), first, last),
     }
+
+
+def ramp_timing(table, vdd):
+    """The times that the logic's count depends on, with no threshold assumed, so that a comparator
+    offset of either sign reads right: the first osc edge after the ramp starts from discharged
+    (start extrapolated from its first 0.1 V and 0.3 V crossings), the mean period over ten periods
+    after the first, and the mean charging current over them."""
+    time = waves.column(table, "time")
+    ramp = waves.column(table, "v(ramp)")
+    osc = waves.column(table, "v(osc)")
+    low = waves.crossing(time, ramp, LOW_V, "rise", 1)
+    high = waves.crossing(time, ramp, HIGH_V, "rise", 1)
+    if high <= low:
+        raise waves.MeasureError("the ramp's first 0.3 V crossing comes before its 0.1 V crossing")
+    start = low - (high - low) * LOW_V / (HIGH_V - LOW_V)
+    edge = waves.crossing(time, osc, vdd / 2, "rise", 1, after=start)
+    first = waves.crossing(time, osc, vdd / 2, "rise", FIRST_PERIOD)
+    last = waves.crossing(time, osc, vdd / 2, "rise", FIRST_PERIOD + PERIODS)
+    return {
+        "first_edge_ns": 1e9 * (edge - start),
+        "period_ns": 1e9 * (last - first) / PERIODS,
+        "ichg_ua": 1e6 * waves.mean_between(time, waves.column(table, "ichg"), first, last),
+    }

@@ -73,3 +73,46 @@ def test_comparator_takes_the_larger_delay_when_it_comes_first():
     assert result["first_ns"] == pytest.approx(1.5, abs=0.05)
     assert result["second_ns"] == pytest.approx(1.0, abs=0.05)
     assert result["delay_ns"] == pytest.approx(1.5, abs=0.05)
+
+
+def held_then_released(period, dead, delay, threshold, release=20e-9):
+    """A ramp held at 0 until release, charging to threshold in period - dead, osc rising delay later."""
+    time = np.arange(0, release + 14 * period, 0.05e-9)
+    phase = np.mod(time - release, period)
+    charge = period - dead
+    ramp = np.where(phase < charge + delay, threshold * phase / charge, 0.0)
+    ramp[time < release] = 0.0
+    edge = np.mod(time - release - charge - delay, period)
+    osc = np.where(edge < 1e-9, VDD, 0.0)
+    osc[time < release + charge + delay] = 0.0
+    return {"time": time, "v(ramp)": ramp, "v(osc)": osc, "ichg": np.full_like(time, 9e-6)}
+
+
+@pytest.mark.parametrize("threshold", [0.37, 0.43])
+def test_ramp_timing_with_either_offset(threshold):
+    """A trip below 0.4 V (negative offset) must read as well as one above it."""
+    result = oscillator.ramp_timing(held_then_released(100e-9, 2.5e-9, 1.2e-9, threshold), VDD)
+    assert result["first_edge_ns"] == pytest.approx(97.5 + 1.2, abs=0.05)
+    assert result["period_ns"] == pytest.approx(100.0, rel=1e-3)
+    assert result["ichg_ua"] == pytest.approx(9.0)
+
+
+def test_ramp_timing_first_edge_counts_from_the_release():
+    """A later release moves nothing; a longer delay moves the first edge alone."""
+    early = oscillator.ramp_timing(held_then_released(90e-9, 2.0e-9, 0.7e-9, 0.4, release=10e-9), VDD)
+    late = oscillator.ramp_timing(held_then_released(90e-9, 2.0e-9, 1.7e-9, 0.4, release=35e-9), VDD)
+    assert early["first_edge_ns"] == pytest.approx(88.7, abs=0.05)
+    assert late["first_edge_ns"] == pytest.approx(89.7, abs=0.05)
+    assert early["period_ns"] == pytest.approx(late["period_ns"], rel=1e-3)
+
+
+def test_ramp_timing_without_osc_or_ramp():
+    table = held_then_released(100e-9, 2.5e-9, 1.2e-9, 0.4)
+    stopped = dict(table, **{"v(osc)": np.zeros_like(table["time"])})
+    with pytest.raises(waves.MeasureError):
+        oscillator.ramp_timing(stopped, VDD)
+    flat = dict(table, **{"v(ramp)": np.full_like(table["time"], 0.05)})
+    with pytest.raises(waves.MeasureError):
+        oscillator.ramp_timing(flat, VDD)
+    with pytest.raises(waves.MeasureError):
+        oscillator.ramp_timing({k: v for k, v in table.items() if k != "ichg"}, VDD)

@@ -15,7 +15,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench, its Monte Carlo and noise estimate are not built yet. The user guide is doc/datasheet.rst.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench is not built yet, and the model's Monte Carlo puts the calibrated error at 3 sigma outside ±8 %. The user guide is doc/datasheet.rst.
 
 ## Using it
 
@@ -100,6 +100,7 @@ The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a c
 | flow_routed | 0 violations | 0 (signoff sim, 2026-12-24) | met |
 | model_trim_step (own) | 2 % | 1.83 % at typical (model's law on the schematic's trim sweep, signoff sim, 2026-12-24) | met at typical |
 | model_agreement | -2 to 2 % | not built | open |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | -9.56 % at typical and at slow_cold, -8.48 % at fast_hot (model fed with each sample's schematic trim and oscillator runs, signoff sim of model_mc, 2026-12-24) | open |
 
 The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
@@ -117,4 +118,4 @@ A channel run at typical takes 140,337 timepoints (printed as channel.timepoints
 
 Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/: known answers, worst cases in both orders, and garbled or missing inputs that must fail. The configuration signoff/temtrim.toml includes the specification's limits and adds the project's own rows from the design review (doc/design_review.rst); signoff/splitter.toml does the same for the drawn splitter. The planted faults are patches under tests/faults/ that signoff applies to a copy of the project. Design failures met on the way are in doc/failures.rst.
 
-The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's agreement bench, its Monte Carlo, the frozen-trim drift and the bias noise from .noise are not built yet; they stand in signoff/pending with the rows that are not met.
+The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's Monte Carlo (model_mc, model/mc.py) runs the trim sweep and the oscillator testbench at 9 and 11 uA on each mismatch sample's netlist, fits the model to them and prints the calibrated error; 30 samples at typical, slow_cold and fast_hot take about 27 CPU-minutes (17 s a sample). model_drift (model/drift.py) finds the model's code from the trim and oscillator runs at 27 C and reads the trim sweep at that code at 0 and 70 C. The noise bench (benches/noise.sp, measure/noise.py) calibrates the master, sets full scale and runs .noise on a user copy's current on vbn; its figures are an estimate, since ngspice's transient devices are silent. No row holds these two benches' figures; the datasheet quotes them with their runs. The model's agreement bench is not built yet; it stands in signoff/pending with the rows that are not met.
