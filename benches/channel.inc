@@ -19,12 +19,13 @@ Rref vref_source vref 10k
 Cref vref 0 1p
 
 * clock, reset, latch and serial interface from the bench through kit buffers
-* The serial interface stays idle: reset loads the full-scale code, which the latch passes.
+* The serial interface stays idle, sclk and sdi held high: reset loads the full-scale code, which the
+* latch passes, and with no sclk edge after reset the word stays there.
 Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 249.9n 500n)
 Xclk clk clk_source vbench 0 sg13g2_buf_1
 Xrst rst_n rst_source vbench 0 sg13g2_buf_1
 Xlatch latch 0 vbench 0 sg13g2_buf_1
-Xserial serial 0 vbench 0 sg13g2_buf_1
+Xserial serial vbench vbench 0 sg13g2_buf_1
 
 * calibration logic
 Ain [serial serial latch osc_clk rst_n clk] [dsclk dsdi dlatch dosc drst dclk] to_logic

@@ -116,7 +116,7 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
 
 The calibrated error at 3 sigma comes from the model, not from channel runs: each mismatch sample's trim sweep and oscillator (at 9 and 11 uA) are simulated, and the model replays the search on them. The copies and the buffer mirror do not enter it. By the offset bench's 3-sigma figure (35.5 mV at fast_hot, 8.9 % of the 0.4 V reference), the comparator's offset would account for most of it; the split between the blocks was not run. At slow_cold 2 of the 30 samples ended at trim 63, and at fast_hot 1 ended at trim 0.
 
-The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Pulse rst_n to calibrate again after the temperature has moved; the bias steps while the trim searches (57.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; whether the rppd resistors' own noise enters it was not looked into.
+The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Pulse rst_n to calibrate again after the temperature has moved; the bias steps while the trim searches (57.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; the kit's rppd resistor does make noise in .noise (a scratch run of one rppd of 5.2 kOhm at 10 uA gave 9.30 nV per root hertz at 1 MHz against 9.28 for its 4kTR, and flicker noise below), but the master resistors' share of the bias noise was not split out.
 
 Not made yet, and so not quoted: the model's agreement with the channel at each corner.
 

@@ -197,3 +197,8 @@ Oscillator testbench stopped at its mirror's gate
 -------------------------------------------------
 
 At the default tolerance, 5 of 90 mismatch samples of model_mc stopped with 'timestep too small' in the oscillator testbench, and with reltol=1e-4 2 still did (slow_cold sample 7 and fast_hot sample 28 at 9 uA), at node mref, the gate of the testbench's own current mirror, which had no capacitance beyond its devices'. The mirror's gate now has 2 pF to vdd, as the master's gate line holds the copy in the channel, and model_mc runs at reltol=1e-4: all 90 samples ran. In the oscillator bench at nominal devices the periods moved by 0.12 % at most and the dead times by up to 3.9 % (block figures regenerated from a run of 2026-12-24); the model's codes from the block figures stayed the same at all five corners.
+
+Channel stopped at one mismatch sample after the serial interface
+-----------------------------------------------------------------
+
+With the serial interface's pins driven from a kit buffer whose input was tied low, the channel at typical sample 4 stopped with 'timestep too small' at node vref at 14.2 us (clean-clone `.ci/run`, 2026-12-24), and a scratch rerun of the same deck stopped at the same time, so the stop is repeatable. A channel run at typical also took 140,358 timepoints against 140,337 before. With 10 pF on vref instead of 1 pF, fast_hot stopped at 13.0 us instead. With the buffer's input tied high, so that sclk and sdi are held high (no sclk edge comes after reset, and a shift would bring in ones), the bench's analog part is the one that ran all 18 channel runs before: typical took 140,337 timepoints with code 41 and 10.092 uA, and typical samples 1 and 4, fast_hot, slow_cold, fast_highres_cold and slow_lowres_hot sample 1 ran through (scratch runs of the sign-off's decks, 2026-12-24). The other channel runs were left to the next sign-off run.
