@@ -56,7 +56,7 @@ vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the sign-off run of 2026-12-24 on commit 7f56594: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
@@ -70,7 +70,7 @@ The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a c
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
 | master_startup | 15 us | 8.54 us at slow_cold | met |
 | comparator_delay | 2 ns | 1.41 ns at fast_hot | met |
-| oscillator_period | 80 to 120 ns | 89.7 ns at fast_hot, 111.0 ns at slow_cold | met |
+| oscillator_period | 80 to 120 ns | 89.7 ns at fast_hot, 111.2 ns at slow_cold | met |
 | pm_n_full | 55 deg | 96.8 deg at fast_hot | met |
 | pm_n_sixteenth | 55 deg | 73.6 deg at fast_hot | met |
 | pm_p_full | 55 deg | 56.8 deg at slow_cold | met |
@@ -93,16 +93,16 @@ The figures below come from the sign-off run of 2026-12-24: one `.ci/run` on a c
 | copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
 | copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
 | comparator_offset (own, 3 sigma of 30 samples) | 6 mV | 35.5 mV at fast_hot | open |
-| logic_bench | 0 failures | 0 of 108 checks (signoff sim, 2026-12-24) | met |
-| logic_reset | 0 unknown outputs | 0 (signoff sim, 2026-12-24) | met |
-| flow_setup_slow, flow_setup_fast | 0 ns | 29.30 ns, 29.70 ns (routed logic, signoff sim, 2026-12-24) | met |
-| flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic, signoff sim, 2026-12-24) | met |
-| flow_routed | 0 violations | 0 (signoff sim, 2026-12-24) | met |
-| model_trim_step (own) | 2 % | 1.83 % at typical (model's law on the schematic's trim sweep, signoff sim, 2026-12-24) | met at typical |
+| logic_bench | 0 failures | 0 of 108 checks | met |
+| logic_reset | 0 unknown outputs | 0 | met |
+| flow_setup_slow, flow_setup_fast | 0 ns | 29.30 ns, 29.70 ns (routed logic) | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic) | met |
+| flow_routed | 0 violations | 0 (routed logic) | met |
+| model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
 | model_agreement | -2 to 2 % | not built | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | -9.56 % at typical and at slow_cold, -8.48 % at fast_hot (model fed with each sample's schematic trim and oscillator runs, signoff sim of model_mc, 2026-12-24) | open |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | -9.56 % at typical (model fed with each sample's schematic trim and oscillator runs) | open |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.30 ns at typical and 1.85 to 3.24 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.34 ns at typical and 1.78 to 3.36 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
 ## The drawn splitter
 
@@ -110,7 +110,7 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` took 68.5 minutes on 8 cores and 431.6 CPU-minutes (25,791 s user and 107 s system, /usr/bin/time), against the 200 CPU-minutes budgeted. A later `.ci/run` of the same design on a clean clone (8 cores, 2026-12-24) took 73.9 minutes and 468.6 CPU-minutes (27,987 s user and 128 s system) and printed the same figures. On a 2-core machine it would take about 3.6 to 3.9 hours, beyond CI's 120 minutes. From each run's start and end in the first of these runs, one core a run, the shares of the simulation time were: the 17 channel runs 83.8 %, the 95 taps runs 7.7 %, the ramp-channel run 4.6 %, pm_codes 1.1 %, copy 0.9 %, and settle, offset, comparator, pm, startup, oscillator, trim, the planted fault and the splitter configuration 1.9 % together.
+The whole of `.ci/run` on commit 7f56594 (clean clone, 8 cores, 2026-12-24) took 83.1 minutes and 554.9 CPU-minutes (33,115 s user and 179 s system, /usr/bin/time), against the 200 CPU-minutes budgeted. Earlier runs took 431.6 and 468.6 CPU-minutes, before the model_mc, model_trim, logic and flow benches came in. On a 2-core machine it would take about 4.6 hours, beyond CI's 120 minutes. In the run of commit ccb8c17 (the same benches), from each run's start and end, one core a run, the shares of the simulation time were about: the 17 channel runs and the ramp-channel run 82 %, the 95 taps runs 8 %, model_mc's 90 samples 5 % (1743 s), the flow 1 %, and the rest 4 %.
 
 A channel run at typical takes 140,337 timepoints (printed as channel.timepoints), against the 30,000 budgeted. It took 1373 s with eight runs side by side in the sign-off run, and 1415 s alone on the idle machine after it (`signoff sim signoff/temtrim.toml channel --corner typical`, 1410 s user and 6 s system with the splitter's extraction). The channel decks keep reltol=1e-4: at or near the kit's default tolerances the transient stopped with 'timestep too small' at some of the oscillator's trips at some corners or samples, and doc/failures.rst lists what was tried. Both rows stand in signoff/pending.
 
