@@ -33,10 +33,11 @@ def main():
     root = Path.cwd()
     work, header, netlist = mc.environment()
     vdd = report.environment_float("SIGNOFF_VDD")
+    text = Path(header).read_text()
     headers = {}
     for temp in (CALIBRATION_C, *DRIFT_C):
         headers[temp] = work / f"header_{temp}c.spice"
-        headers[temp].write_text(header_at(Path(header).read_text(), temp))
+        headers[temp].write_text(header_at(text, temp))
 
     currents, trim_log = mc.trim_sweep(root, work, headers[CALIBRATION_C], netlist, f"trim_{CALIBRATION_C}c")
     timings = mc.oscillator_timings(root, work, headers[CALIBRATION_C], netlist, vdd)
