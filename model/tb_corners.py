@@ -15,7 +15,7 @@ def edge_margin(channel, code):
     """Distance of the window's end from the nearest edge, in periods."""
     oscillator = channel.oscillator
     current = channel.osc_ratio * channel.master.current(code)
-    periods = (WINDOW_NS - oscillator.ramp_ns(current) - oscillator.delay_ns) / oscillator.period_ns(current)
+    periods = (WINDOW_NS - oscillator.first_edge_ns(current)) / oscillator.period_ns(current, 0)
     return abs(periods - round(periods))
 
 
@@ -33,8 +33,11 @@ def table(corners):
         master, oscillator = channel.master, channel.oscillator
         counts = ", ".join(str(count) for _, count, _ in decisions)
         segments = ", ".join(repr(r) for r in master.r_segments)
+        # the bench has one ramp for both chop states
+        if oscillator.offsets_v[0] != oscillator.offsets_v[1]:
+            raise ModelError(f"{name}: the logic bench takes one offset for both chop states")
         # the ramp's charge to the reference plus the comparator's offset, as Oscillator.ramp_ns takes it
-        charge = oscillator.charge_fc * (1 + oscillator.offset_v / oscillator.vref_v)
+        charge = oscillator.charge_fc * (1 + oscillator.offsets_v[0] / oscillator.vref_v)
         lines += [f"        {number}: begin  // {name}",
                   f"            corner_name = \"{name}\";",
                   f"            r_fixed = {master.r_fixed!r}; r_segment = '{{{segments}}};"

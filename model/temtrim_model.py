@@ -15,6 +15,9 @@ TARGET_COUNT = 80
 CLK_NS = 500.0
 WINDOW_CYCLES = 16
 WINDOW_NS = WINDOW_CYCLES * CLK_NS
+SWITCH_CYCLES = 8
+SWITCH_NS = SWITCH_CYCLES * CLK_NS
+CHOP_STATES = 2
 NOMINAL_UA = 10.0
 
 
@@ -90,27 +93,40 @@ class Master:
 
 @dataclass(frozen=True)
 class Oscillator:
-    """Relaxation oscillator: the ramp charges C to the reference plus the comparator's offset,
-    then the comparator's delay and the discharge pulse add a dead time.
+    """Relaxation oscillator with a chopped comparator. The ramp charges C to the reference plus the
+    comparator's offset in chop state s, then the comparator's delay and the discharge pulse add a
+    dead time. The logic changes the state at an osc edge, while the ramp is discharged.
 
-        first edge    t1 = C (Vref + Voff) / I + t_delay        (window starts from a discharged ramp)
-        period        T  = C (Vref + Voff) / I + t_dead
+        ramp          t_ramp(s) = C (Vref + Voff_s) / I
+        period        T(s) = t_ramp(s) + t_dead
+        first edge    t_1 = t_ramp(0) + t_delay                 (window starts from a discharged ramp in state 0)
+        next edge     t_n+1 = t_n + T(s_n)                      (s_n = 1 from the first edge at or after t_switch)
+        count         edges with t_n <= t_window
 
-    charge_fc is C Vref, in fC (uA ns); the offset scales it by (1 + Voff / Vref).
+    t_switch is 8 clk cycles into the window and t_window 16. charge_fc is C Vref, in fC (uA ns);
+    the offset in state s scales it by (1 + Voff_s / Vref). With equal offsets in both states the
+    count is the unchopped 1 + floor((t_window - t_1) / T).
     """
     charge_fc: float
     dead_ns: float
     delay_ns: float
     vref_v: float = 0.4
-    offset_v: float = 0.0
+    offsets_v: tuple = (0.0, 0.0)
 
     def __post_init__(self):
         _positive("charge_fc", self.charge_fc)
         _positive("dead_ns", self.dead_ns)
         _positive("delay_ns", self.delay_ns)
         _positive("vref_v", self.vref_v)
-        if not math.isfinite(self.offset_v) or abs(self.offset_v) >= self.vref_v:
-            raise ModelError(f"offset_v must be finite and smaller than vref_v, not {self.offset_v!r}")
+        if not isinstance(self.offsets_v, (tuple, list)) or len(self.offsets_v) != CHOP_STATES:
+            raise ModelError(f"offsets_v must hold one offset for each of the {CHOP_STATES} chop states, "
+                             f"not {self.offsets_v!r}")
+        for state, offset in enumerate(self.offsets_v):
+            if (not isinstance(offset, (int, float)) or not math.isfinite(offset)
+                    or abs(offset) >= self.vref_v):
+                raise ModelError(f"the offset in chop state {state} must be finite and smaller than vref_v, "
+                                 f"not {offset!r}")
+        object.__setattr__(self, "offsets_v", tuple(float(offset) for offset in self.offsets_v))
 
     @classmethod
     def fit(cls, low, high, delay_ns, vref_v=0.4):
@@ -123,18 +139,34 @@ class Oscillator:
         charge = (t1 - t2) / (1 / i1 - 1 / i2)
         return cls(charge, t1 - charge / i1, delay_ns, vref_v)
 
-    def ramp_ns(self, current_ua):
-        return self.charge_fc * (1 + self.offset_v / self.vref_v) / _positive("current_ua", current_ua)
+    def ramp_ns(self, current_ua, state):
+        if state not in range(CHOP_STATES):
+            raise ModelError(f"chop state {state!r} is not 0 or 1")
+        return self.charge_fc * (1 + self.offsets_v[state] / self.vref_v) / _positive("current_ua", current_ua)
 
-    def period_ns(self, current_ua):
-        return self.ramp_ns(current_ua) + self.dead_ns
+    def period_ns(self, current_ua, state):
+        return self.ramp_ns(current_ua, state) + self.dead_ns
 
-    def count(self, current_ua, window_ns=WINDOW_NS):
+    def first_edge_ns(self, current_ua):
+        return self.ramp_ns(current_ua, 0) + self.delay_ns
+
+    def switch_edge(self, current_ua, switch_ns=SWITCH_NS):
+        """The edge that changes the chop state, the first at or after switch_ns: its number from 0 and its time."""
+        first = self.first_edge_ns(current_ua)
+        number = max(0, math.ceil((switch_ns - first) / self.period_ns(current_ua, 0)))
+        return number, first + number * self.period_ns(current_ua, 0)
+
+    def count(self, current_ua, window_ns=WINDOW_NS, switch_ns=SWITCH_NS):
         """Rising edges of osc in a window that starts from a discharged ramp, as the logic counts them."""
-        first = self.ramp_ns(current_ua) + self.delay_ns
+        first = self.first_edge_ns(current_ua)
         if first > window_ns:
             return 0
-        return math.floor((window_ns - first) / self.period_ns(current_ua)) + 1
+        number, switch = self.switch_edge(current_ua, switch_ns)
+        if switch > window_ns:
+            return math.floor((window_ns - first) / self.period_ns(current_ua, 0)) + 1
+
+        # edges up to the switch in state 0, then the rest of the window in state 1
+        return number + 1 + math.floor((window_ns - switch) / self.period_ns(current_ua, 1))
 
 
 def search(count_of_code, target=TARGET_COUNT):

@@ -63,17 +63,78 @@ def test_oscillator_fit_and_count():
     assert oscillator.count(10.0, window_ns=100.0) == 0
 
 
-def test_oscillator_offset_slows_the_ramp():
+def test_oscillator_offset_slows_the_ramp_in_its_own_state():
     plain = Oscillator(1000.0, 2.0, 1.0)
-    offset = Oscillator(1000.0, 2.0, 1.0, offset_v=0.004)
-    assert offset.ramp_ns(10.0) == pytest.approx(1.01 * plain.ramp_ns(10.0))
+    chopped = Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.004, -0.008))
+    assert chopped.ramp_ns(10.0, 0) == pytest.approx(1.01 * plain.ramp_ns(10.0, 0))
+    assert chopped.ramp_ns(10.0, 1) == pytest.approx(0.98 * plain.ramp_ns(10.0, 1))
+    assert chopped.period_ns(10.0, 1) == pytest.approx(98.0 + 2.0)
 
 
-@pytest.mark.parametrize("kwargs", [{"charge_fc": -1.0}, {"dead_ns": float("nan")}, {"offset_v": 0.5}])
+def test_count_without_offsets_is_the_unchopped_count():
+    # edges at 101 + 102 n: the switch is edge 39 at 4079 ns, since edge 38 at 3977 ns comes before 4000
+    oscillator = Oscillator(1000.0, 2.0, 1.0)
+    number, switch = oscillator.switch_edge(10.0)
+    assert number == 39
+    assert switch == pytest.approx(4079.0)
+    assert oscillator.count(10.0) == 78 == 1 + math.floor(7899 / 102)
+
+
+def test_count_chopped_offsets_cancel_to_second_order():
+    # +-4 mV (1 %): ramps of 101 and 99 ns, edges at 102 + 103 n to the switch at 4016 ns, then 101 ns
+    # apart, 39 + floor(3984 / 101) = 78 as unchopped; +4 mV in both states gives 1 + floor(7898 / 103) = 77
+    small = Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.004, -0.004))
+    assert small.switch_edge(10.0)[1] == pytest.approx(4016.0)
+    assert small.count(10.0) == 78
+    assert Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.004, 0.004)).count(10.0) == 77
+
+    # +-40 mV (10 %): ramps of 110 and 90 ns, edges at 111 + 112 n to the switch at 4031 ns, then 92 ns
+    # apart, 36 + floor(3969 / 92) = 79. The residual against the unchopped 78 is second order: the mean
+    # rate (1/112 + 1/92) / 2 is about (1 + (10/102)^2) / 102, 0.75 of a count more in 77 periods.
+    # The reverse order switches at 91 + 43 x 92 = 4047 ns and gives 44 + floor(3953 / 112) = 79 too.
+    large = Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.04, -0.04))
+    assert large.switch_edge(10.0)[1] == pytest.approx(4031.0)
+    assert large.count(10.0) == 79
+    assert Oscillator(1000.0, 2.0, 1.0, offsets_v=(-0.04, 0.04)).count(10.0) == 79
+    assert Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.04, 0.04)).count(10.0) == 71
+
+
+def test_count_switches_at_an_edge_on_4000_ns():
+    # edges every 100 ns from 100 ns, the ramp 99.5 ns in state 0 and 74.625 ns in state 1: the edge at
+    # 4000 ns switches, 40 + floor(4000 / 75.125) = 93; switching at the edge after it would give
+    # 41 + floor(3900 / 75.125) = 92
+    oscillator = Oscillator(995.0, 0.5, 0.5, offsets_v=(0.0, -0.1))
+    number, switch = oscillator.switch_edge(10.0)
+    assert number == 39
+    assert switch == pytest.approx(4000.0)
+    assert oscillator.count(10.0) == 93
+    assert oscillator.count(10.0, switch_ns=4000.001) == 92
+    assert oscillator.switch_edge(10.0, switch_ns=4000.001)[1] == pytest.approx(4100.0)
+
+
+def test_count_before_the_switch():
+    # a window shorter than the switch time counts in state 0 alone: edges at 111, 223 and 335 ns
+    oscillator = Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.04, -0.04))
+    assert oscillator.count(10.0, window_ns=400.0) == 3
+    assert oscillator.count(10.0, window_ns=110.0) == 0
+
+
+@pytest.mark.parametrize("kwargs", [{"charge_fc": -1.0}, {"dead_ns": float("nan")},
+                                    {"offsets_v": (0.01,)}, {"offsets_v": (0.01, 0.0, 0.0)},
+                                    {"offsets_v": 0.01}, {"offsets_v": (float("nan"), 0.0)},
+                                    {"offsets_v": (0.0, float("inf"))}, {"offsets_v": (0.4, 0.0)},
+                                    {"offsets_v": (0.0, -0.4)}, {"offsets_v": (None, 0.0)},
+                                    {"offsets_v": ("0.01", 0.0)}])
 def test_oscillator_refuses(kwargs):
     parameters = {"charge_fc": 1000.0, "dead_ns": 2.0, "delay_ns": 1.0} | kwargs
     with pytest.raises(ModelError):
         Oscillator(**parameters)
+
+
+@pytest.mark.parametrize("state", [2, -1, None])
+def test_oscillator_refuses_a_state(state):
+    with pytest.raises(ModelError):
+        Oscillator(1000.0, 2.0, 1.0).ramp_ns(10.0, state)
 
 
 def test_search_keeps_bits_at_or_below_the_target():
@@ -147,7 +208,7 @@ def test_tb_corners_writes_the_segmented_law():
         resistance = channel.master.r_fixed + sum(r for bit, r in enumerate(channel.master.r_segments)
                                                   if not (trial >> bit) & 1)
         ramp = channel.oscillator.charge_fc * resistance
-        assert ramp == pytest.approx(channel.oscillator.ramp_ns(channel.master.current(trial)), rel=1e-12)
+        assert ramp == pytest.approx(channel.oscillator.ramp_ns(channel.master.current(trial), 0), rel=1e-12)
         assert channel.count(trial) == count
 
 

@@ -8,8 +8,8 @@ TRUE = Oscillator(charge_fc=1000.0, dead_ns=3.0, delay_ns=2.0)
 
 
 def timing(current_ua, oscillator=TRUE):
-    return {"ichg_ua": current_ua, "period_ns": oscillator.period_ns(current_ua),
-            "first_edge_ns": oscillator.ramp_ns(current_ua) + oscillator.delay_ns}
+    return {"ichg_ua": current_ua, "period_ns": oscillator.period_ns(current_ua, 0),
+            "first_edge_ns": oscillator.first_edge_ns(current_ua)}
 
 
 @pytest.mark.parametrize("currents", [(9.0, 11.0), (11.0, 9.0)])
