@@ -29,17 +29,18 @@ Xserial serial vbench vbench 0 sg13g2_buf_1
 
 * calibration logic
 Ain [serial serial latch osc_clk rst_n clk] [dsclk dsdi dlatch dosc drst dclk] to_logic
+* List chop first: d_cosim maps the logic's output vector from its highest bit.
 Alogic [dsclk dsdi dlatch dosc drst dclk]
-+ [dsdo dcal_fail
++ [dchop dsdo dcal_fail
 + dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] calibration
-Aout [dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
+Aout [dchop dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
-+ [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ [chop code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + done osc_run osc_en trim5 trim4 trim3 trim2 trim1 trim0] from_logic
 
 * channel
-Xchannel vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk
+Xchannel vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk chop
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vbn vbp temtrim_analog
 
 * bias lines and the output copy on vbn

@@ -13,12 +13,14 @@ module temtrim_cal #(
     output logic [5:0] trim,
     output logic       osc_en,
     output logic       osc_run,
+    output logic       chop,
     output logic       done,
     output logic       cal_fail
 );
 
     localparam int WINDOW_CYCLES = 16;
     localparam int SETTLE_CYCLES = 2;
+    localparam int CHOP_CYCLES = 8;
 
     typedef enum logic [2:0] {START, WINDOW, DECIDE, SETTLE, FINISHED} state_t;
 
@@ -35,6 +37,7 @@ module temtrim_cal #(
     logic [COUNT_BITS-1:0] distance;
     logic       dead_window;
     logic       count_lost;
+    logic       armed;
 
     // release reset synchronously to clk
     always_ff @(posedge clk or negedge rst_n)
@@ -65,6 +68,15 @@ module temtrim_cal #(
 
     assign count = gray_to_binary(gray);
 
+    // swap the comparator's inputs at the first osc edge after 8 clk cycles of the window
+    // armed crosses from the clk domain without a synchroniser, because chop must change at the osc
+    // edge itself, while the ramp is discharged. An osc edge close to the clk edge that raises armed
+    // may or may not take it. Either is fine, because armed stays high to the window's end and the
+    // next edge takes it. osc_run low clears chop, so every window starts in state 0.
+    always_ff @(posedge osc or negedge osc_run)
+        if (!osc_run)   chop <= 1'b0;
+        else if (armed) chop <= 1'b1;
+
     // the trim as this window's decision leaves it
     always_comb begin
         trim_decided = trim;
@@ -93,6 +105,7 @@ module temtrim_cal #(
             cal_fail    <= 1'b0;
             dead_window <= 1'b0;
             count_clear <= 1'b1;
+            armed       <= 1'b0;
         end else begin
             case (state)
                 START: begin
@@ -102,8 +115,10 @@ module temtrim_cal #(
                 end
                 WINDOW: begin
                     cycles <= cycles + 1'b1;
+                    if (cycles == 5'(CHOP_CYCLES - 1)) armed <= 1'b1;
                     if (cycles == 5'(WINDOW_CYCLES - 1)) begin
                         osc_run <= 1'b0;
+                        armed   <= 1'b0;
                         cycles  <= '0;
                         state   <= DECIDE;
                     end

@@ -15,6 +15,7 @@ module temtrim_logic #(
     output logic [5:0]  trim,
     output logic        osc_en,
     output logic        osc_run,
+    output logic        chop,
     output logic        done,
     output logic        cal_fail,
     output logic [11:0] word,
@@ -23,7 +24,7 @@ module temtrim_logic #(
 );
 
     temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) calibration (
-        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done, .cal_fail
+        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done, .cal_fail
     );
 
     temtrim_serial serial (.sclk, .rst_n, .sdi, .word, .sdo);

@@ -13,11 +13,13 @@ module cal_search_tb;
     logic rst_n = 1'b0;
     logic osc = 1'b0;
     logic [5:0] trim;
-    logic osc_en, osc_run, done;
+    logic osc_en, osc_run, chop, done;
     int cycles_to_done = 0;
     int counting = 0;
 
-    temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) dut (.clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .done);
+    temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) dut (
+        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done
+    );
 
     always #250 clk = ~clk;
 
