@@ -2,11 +2,13 @@
 //
 // The oscillator follows the model's equations from the trim code (model/temtrim_model.py):
 //   1 / I = r_fixed + sum over k of (1 - trim[k]) r_segment[k]  (segmented trim, in 1/uA),
-//   the ramp's current osc_ratio I,  first edge C Vref / (osc_ratio I) + delay,  period ... + dead,
-// with each corner's parameters and the model's search written into corners.svh by model/tb_corners.py.
-// Cases: the search at every corner, reset in mid-calibration, a code shifted in during calibration,
-// and the fail flag at both ends of the trim and with a dead oscillator. Each failed check prints
-// a FAIL line; the last lines print the number of checks and of failures.
+//   the ramp's current osc_ratio I, each ramp C (Vref + Voff_s) / (osc_ratio I) in the chop state s
+//   that the logic gives as the ramp starts, osc one delay after the trip, the next ramp dead - delay
+//   after osc, with each case's parameters and the model's search written into corners.svh by
+//   model/tb_corners.py. Cases: the search at every corner with equal offsets and with unequal ones in
+//   both orders, reset in mid-calibration, a code shifted in during calibration, and the fail flag at
+//   both ends of the trim and with a dead oscillator. Chop is checked against every window. Each
+//   failed check prints a FAIL line; the last lines print the number of checks and of failures.
 
 `timescale 1ns / 1ps
 
@@ -18,23 +20,26 @@ module temtrim_logic_tb;
     localparam real SCLK_NS = 100.0;
     localparam int CYCLES_TO_DONE = 115;
     localparam real WINDOW_NS = 16 * CLK_NS;
+    localparam real SWITCH_NS = 8 * CLK_NS;
+    localparam real PULSE_NS = 1.0;
 
     logic clk = 1'b0, rst_n, osc, latch, sclk, sdi;
     logic [5:0] trim;
-    logic osc_en, osc_run, done, cal_fail, sdo;
+    logic osc_en, osc_run, chop, done, cal_fail, sdo;
     logic [11:0] word, code;
 
     temtrim_logic #(.TARGET_COUNT(TARGET_COUNT)) dut (
         .clk, .rst_n, .osc, .latch, .sclk, .sdi,
-        .trim, .osc_en, .osc_run, .done, .cal_fail, .word, .sdo, .code
+        .trim, .osc_en, .osc_run, .chop, .done, .cal_fail, .word, .sdo, .code
     );
 
     always #(CLK_NS / 2) clk = ~clk;
 
     // corner parameters and the model's expectations
     string corner_name;
-    real r_fixed, osc_ratio, charge_fc, dead_ns, delay_ns;
+    real r_fixed, osc_ratio, dead_ns, delay_ns;
     real r_segment [BITS];
+    real charge_fc [2];
     int expect_code;
     int expect_counts [BITS];
     `include "corners.svh"
@@ -56,36 +61,71 @@ module temtrim_logic_tb;
     int mode = 0;
     real fixed_period_ns;
 
-    function automatic real ramp_ns(input logic [5:0] code);
+    function automatic real ramp_ns(input logic [5:0] code, input bit state);
         real resistance = r_fixed;
+        if (mode != 0) return fixed_period_ns - dead_ns;
         for (int k = 0; k < BITS; k++)
             if (!code[k]) resistance += r_segment[k];
-        return charge_fc / (osc_ratio / resistance);
+        return charge_fc[state] / (osc_ratio / resistance);
     endfunction
 
-    // the ramp is held discharged while osc_run is low; the first edge of a window comes one
-    // ramp and the comparator's delay after osc_run rises, the next ones a period apart
+    // the ramp is held discharged while osc_run is low; in a window it charges in the state that chop
+    // has as it starts, osc rises one comparator delay after the trip, and the ramp is discharged
+    // until dead - delay after osc
+    logic charging = 1'b0;
     always begin
-        real start, first, period, next;
         osc = 1'b0;
         wait (osc_run === 1'b1);
-        start = $realtime;
-        if (mode == 0) begin
-            first = ramp_ns(trim) + delay_ns;
-            period = ramp_ns(trim) + dead_ns;
-        end else begin
-            first = fixed_period_ns;
-            period = fixed_period_ns;
-        end
-        next = start + first;
         while (osc_run === 1'b1) begin
-            #(next - $realtime);
-            if (osc_run === 1'b1 && mode != 2) begin
+            charging = 1'b1;
+            #(ramp_ns(trim, chop === 1'b1));
+            charging = 1'b0;
+            #(delay_ns);
+            if (osc_run !== 1'b1) break;
+            if (mode != 2) begin
                 osc = 1'b1;
-                #1 osc = 1'b0;
+                osc <= #(PULSE_NS) 1'b0;
             end
-            next = next + period;
+            #(dead_ns - delay_ns);
         end
+    end
+
+    always @(negedge osc_run) charging = 1'b0;
+
+    // chop against each window: low at its start, one rise at the first osc edge from 8 clk cycles
+    // on while the ramp is discharged, no change while it charges, and low again at the window's end
+    real window_start, last_edge;
+    int armed_edges, chop_rises;
+
+    always @(posedge osc_run) if (rst_n === 1'b1) begin
+        window_start = $realtime;
+        armed_edges = 0;
+        chop_rises = 0;
+        check(chop === 1'b0, $sformatf("chop %b at the window's start", chop));
+    end
+
+    always @(posedge osc) if (osc_run === 1'b1) begin
+        last_edge = $realtime;
+        if ($realtime >= window_start + SWITCH_NS) armed_edges++;
+    end
+
+    always @(chop) if (rst_n === 1'b1) begin
+        check(!charging, $sformatf("chop changed to %b while the ramp was charging", chop));
+        if (chop === 1'b1) begin
+            chop_rises++;
+            check(osc_run === 1'b1 && armed_edges == 1 && $realtime - last_edge < dead_ns - delay_ns,
+                  $sformatf("chop rose %.2f ns after osc edge %0d from 8 clk cycles on, not at the first",
+                            $realtime - last_edge, armed_edges));
+        end else begin
+            check(chop === 1'b0 && osc_run !== 1'b1, $sformatf("chop went to %b in a window", chop));
+        end
+    end
+
+    always @(negedge osc_run) if (rst_n === 1'b1) begin
+        check(chop_rises == (armed_edges > 0 ? 1 : 0),
+              $sformatf("chop rose %0d times in a window with %0d osc edges from 8 clk cycles on",
+                        chop_rises, armed_edges));
+        #(PULSE_NS) check(chop === 1'b0, "chop still high after the window");
     end
 
     // each window's count, read one clk edge after the window as the logic reads it
@@ -128,6 +168,7 @@ module temtrim_logic_tb;
                   $sformatf("window %0d counted %0d, the model %0d", i + 1, window_counts[i], expect_counts[i]));
         check(cal_fail === 1'b0, "cal_fail raised on a good search");
         check(osc_en === 1'b0 && osc_run === 1'b0, "oscillator left enabled after done");
+        check(chop === 1'b0, "chop high after done");
     endtask
 
     // shift a word in, most significant bit first, and return what sdo gave out on the same edges
@@ -141,12 +182,15 @@ module temtrim_logic_tb;
         #(SCLK_NS / 2);
     endtask
 
-    // a fixed count in every window, by a fixed period; the first edge comes one period in
+    // a fixed count in every window, by a fixed period; the first edge comes half a nanosecond
+    // short of one period in, so the last edge still falls half a period before the window's end
     task automatic fixed_count_case(input int count, input int expect_trim, input bit expect_fail);
         int cycles;
         corner_name = $sformatf("fixed count %0d", count);
         mode = 1;
         fixed_period_ns = WINDOW_NS / (count + 0.5);
+        dead_ns = 1.0;
+        delay_ns = 0.5;
         run_to_done(cycles);
         check(cycles == CYCLES_TO_DONE, $sformatf("done after %0d clk cycles", cycles));
         check(trim == 6'(expect_trim), $sformatf("trim %0d, not %0d", trim, expect_trim));
@@ -177,7 +221,8 @@ module temtrim_logic_tb;
         @(posedge osc_run);
         #3000 rst_n = 1'b0;
         #1;
-        check(trim == 6'b100000 && osc_en === 1'b1 && osc_run === 1'b0 && done === 1'b0 && cal_fail === 1'b0,
+        check(trim == 6'b100000 && osc_en === 1'b1 && osc_run === 1'b0 && chop === 1'b0 && done === 1'b0
+              && cal_fail === 1'b0,
               "outputs not at their reset values in a reset during calibration");
         check(word == 12'hfff && code == 12'hfff, "code not at full scale in reset");
         run_to_done(cycles);

@@ -12,20 +12,20 @@ module temtrim_reset_tb;
 
     logic clk, rst_n, osc, latch, sclk, sdi;
     logic [5:0] trim;
-    logic osc_en, osc_run, done, cal_fail, sdo;
+    logic osc_en, osc_run, chop, done, cal_fail, sdo;
     logic [11:0] word, code;
 
     temtrim_logic dut (
         .clk, .rst_n, .osc, .latch, .sclk, .sdi,
-        .trim, .osc_en, .osc_run, .done, .cal_fail, .word, .sdo, .code
+        .trim, .osc_en, .osc_run, .chop, .done, .cal_fail, .word, .sdo, .code
     );
 
     int unknown = 0;
     int samples = 0;
 
     task automatic sample(input string when);
-        logic [34:0] outputs;
-        outputs = {trim, osc_en, osc_run, done, cal_fail, sdo, word, code};
+        logic [35:0] outputs;
+        outputs = {trim, osc_en, osc_run, chop, done, cal_fail, sdo, word, code};
         samples++;
         for (int i = 0; i < $bits(outputs); i++)
             if ($isunknown(outputs[i])) unknown++;

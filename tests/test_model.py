@@ -1,5 +1,6 @@
 """The channel model's equations: known answers, and parameters it must refuse"""
 import math
+import re
 
 import pytest
 
@@ -195,10 +196,10 @@ def test_collect_parses_and_refuses():
 
 
 def test_tb_corners_writes_the_segmented_law():
-    """The logic bench's table carries each corner's segments, and its ramp gives the model's count."""
+    """The logic bench's table carries each case's segments, and its ramp gives the model's count."""
     channels = blocks.channels()
     text = tb_corners.table(channels)
-    assert text.count("r_segment = '{") == len(channels) == 5
+    assert text.count("r_segment = '{") == 3 * len(channels) == 15
     assert "i_top_ua" not in text
     channel = channels["typical"]
     code, _, decisions = channel.calibrate()
@@ -210,6 +211,48 @@ def test_tb_corners_writes_the_segmented_law():
         ramp = channel.oscillator.charge_fc * resistance
         assert ramp == pytest.approx(channel.oscillator.ramp_ns(channel.master.current(trial), 0), rel=1e-12)
         assert channel.count(trial) == count
+
+
+def test_tb_corners_writes_each_chop_state():
+    """A chopped case's charges are C Vref (1 + Voff_s / Vref) in state order, and its counts the model's."""
+    channels = blocks.channels()
+    text = tb_corners.table(channels)
+    block = text.split('corner_name = "typical offsets +25/-25 mV";')[1].split("end")[0]
+    charges = [float(value) for value in re.search(r"charge_fc = '\{(.*?)\}", block)[1].split(",")]
+    charge = channels["typical"].oscillator.charge_fc
+    assert charges == pytest.approx([charge * 1.0625, charge * 0.9375], rel=1e-12)
+    chopped = tb_corners.chopped_cases(channels)["typical offsets +25/-25 mV"]
+    code, _, decisions = chopped.calibrate()
+    counts = ", ".join(str(count) for _, count, _ in decisions)
+    assert f"expect_code = {code};" in block
+    assert f"expect_counts = '{{{counts}}};" in block
+    assert 'corner_name = "typical offsets -25/+25 mV";' in text
+
+
+def test_tb_corners_margins_and_misplaced_chop():
+    # edges at 101 + 102 n: 4000 ns is 38.225 periods after the first edge, the window's end
+    # (8000 - 4079) / 102 = 38.441 periods after the switch
+    plain = Channel(Master.from_ends(10.0, 20.0), Oscillator(1000.0, 2.0, 1.0))
+    assert tb_corners.edge_margin(plain, 0) == pytest.approx(0.225, abs=1e-3)
+    assert set(tb_corners.misplaced_counts(plain, 0).values()) == {78}
+    # +-40 mV: the switch at 4031 ns gives 79; at 3919 ns 35 + floor(4081 / 92) = 79, at 4143 ns
+    # 37 + floor(3857 / 92) = 78, and never 1 + floor(7889 / 112) = 71
+    chopped = Channel(Master.from_ends(10.0, 20.0), Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.04, -0.04)))
+    assert chopped.count(0) == 79
+    assert tb_corners.misplaced_counts(chopped, 0) == {"one edge early": 79, "one edge late": 78, "never": 71}
+    assert tb_corners.edge_margin(chopped, 0) == pytest.approx((8000 - 4031) / 92 - 43)
+
+
+def test_tb_corners_refuses_offsets_that_catch_no_misplaced_chop(monkeypatch):
+    monkeypatch.setattr(tb_corners, "CHOP_OFFSETS_V", (0.0, 0.0))
+    with pytest.raises(ModelError, match="never"):
+        tb_corners.table(blocks.channels())
+
+
+def test_tb_corners_refuses_a_dead_time_within_the_delay():
+    channel = Channel(Master.from_ends(5.0, 15.0), Oscillator(1000.0, 1.0, 1.5))
+    with pytest.raises(ModelError, match="dead time"):
+        tb_corners.table({"typical": channel})
 
 
 def test_tb_corners_refuses_a_missing_figure(tmp_path):
