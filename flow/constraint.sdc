@@ -7,7 +7,8 @@ current_design temtrim_logic
 
 set clk_period 500
 create_clock -name clk -period $clk_period [get_ports clk]
-create_clock -name osc -period 60 [get_ports osc]
+set osc_period 60
+create_clock -name osc -period $osc_period [get_ports osc]
 create_clock -name sclk -period 100 [get_ports sclk]
 set_clock_groups -asynchronous -group {clk} -group {osc} -group {sclk}
 
@@ -21,6 +22,12 @@ set_output_delay 20 -clock sclk [get_ports {sdo word[*] code[*]}]
 
 # calibration outputs into the analog blocks: 20 % of clk
 set_output_delay 100 -clock clk [get_ports {trim[*] osc_en osc_run done cal_fail}]
+
+# chop into the comparator
+# chop rises at an osc edge and must settle while the ramp is discharged, so it is given the
+# shortest discharge over the corners (1.78 ns) after the edge. Its clear from osc_run through the
+# flip-flop's reset is not timed: it comes as the window ends, 3 clk cycles before the next one.
+set_output_delay [expr {$osc_period - 1.78}] -clock osc [get_ports chop]
 
 # rst_n asserts asynchronously and its release is synchronised in the clk domain; latch is a
 # static user control of the code latch. Neither has a clock to time against.
