@@ -12,7 +12,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
          [ ramp, MIM ]--ramp--> [ comparator ]--trip--> discharge, osc
                 ^ osc_run, osc_en                           |
   clk 2 MHz, rst_n --> [ calibration logic: SAR, window, Gray counter ] <--+
-                          --> trim[5:0], osc_en, osc_run, done
+                          --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
 Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench is not built yet, and the model's Monte Carlo puts the calibrated error at 3 sigma outside ±8 %. The user guide is doc/datasheet.rst.
@@ -47,6 +47,8 @@ The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the t
 ## Calibration sequence
 
 The logic holds trim at 100000 and osc_en high while rst_n is low. Two clk edges synchronise the reset release, and the first window starts on the third. For bit k from 5 down to 0, the logic clears the counter, raises osc_run for 16 clk cycles, and counts rising edges of osc in a Gray counter, so that a runt pulse at the end of a window can change the count by one at most. One cycle after the window, it clears bit k if the count is above TARGET_COUNT (80), sets the next trial bit and waits 2 cycles. After bit 0 it lowers osc_en and raises done, 115 clk cycles (57.5 us at most) after reset release.
+
+chop swaps the comparator's inputs and output polarity. It is low at the start of each window and rises at the first osc edge after 8 clk cycles of the window, while the ramp is discharged, so that the comparator's offset enters the two halves of the count with opposite signs. It falls with osc_run.
 
 You must hold rst_n low for at least 2 us after the supply has reached its minimum of 1.08 V. The master settles to 1 % of its current within 10.1 us of the start of a 10 us supply ramp at every corner (startup testbench), and a calibration that starts before that finds the wrong first bit.
 
