@@ -13,6 +13,8 @@ from model.temtrim_model import SWITCH_NS, TRIM_BITS, WINDOW_NS, ModelError
 EDGE_MARGIN = 1e-3
 
 # unequal offsets in the two chop states, so that a chop at the wrong edge or none moves some count
+# The offsets are 25 mV, because 30 mV puts an edge at slow_cold within EDGE_MARGIN of the switch
+# time.
 CHOP_OFFSETS_V = (0.025, -0.025)
 
 
