@@ -2,11 +2,11 @@ Temtrim comparator delay on the oscillator ramp from run rising
 
 Vdd vdd 0 {vdd}
 
-* Feed ichg through a PMOS mirror and the replica device
+* Feed the ramp through a PMOS mirror and the replica device
 Iref mref 0 10u
 XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-XMrep ichg 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
 
 * Sink the comparator bias through an NMOS mirror
 Ibias vdd nref 10u
@@ -22,8 +22,8 @@ Cref ref 0 1p
 Vrun run_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
-Xramp vdd 0 ichg ramp trip osc run temtrim_ramp
-Xcomparator vdd 0 ramp ref trip icomp temtrim_comparator
+Xramp vdd 0 ramp trip osc run temtrim_ramp
+Xcomparator vdd 0 ramp ref trip icomp 0 vdd temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control

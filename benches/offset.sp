@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * Charge the ramp at 0.5 uA, a twentieth of the oscillator's slope
 Iref mref 0 0.5u
 XMref mref mref vdd vdd sg13_lv_pmos w=2u l=4u
-XMout ichg mref vdd vdd sg13_lv_pmos w=2u l=4u
+XMout ramp mref vdd vdd sg13_lv_pmos w=2u l=4u
 
 * Sink the comparator bias through an NMOS mirror
 Ibias vdd nref 10u
@@ -26,8 +26,8 @@ Cref ref 0 1p
 Vrun run_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
-Xramp vdd 0 ichg ramp trip osc run temtrim_ramp
-Xcomparator vdd 0 ramp ref trip icomp temtrim_comparator
+Xramp vdd 0 ramp trip osc run temtrim_ramp
+Xcomparator vdd 0 ramp ref trip icomp 0 vdd temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control

@@ -5,11 +5,11 @@ Vdd vdd 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vramp vdd_ramp 0 {vdd}
 
-* Feed ichg through a PMOS mirror and the replica device
+* Feed the ramp through a PMOS mirror and the replica device
 Iref mref 0 10u
 XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-XMrep ichg 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
 * Hold the mirror's gate as the master's gate line holds the copy's in the channel: with the gate
 * node bare, 2 of 90 mismatch samples of model_mc stopped with 'timestep too small' at mref
 Cmref mref vdd 2p
@@ -29,8 +29,8 @@ Vrun run_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
 * Load the clock with a kit inverter
-Xramp vdd_ramp 0 ichg ramp trip osc run temtrim_ramp
-Xcomparator vdd_comp 0 ramp ref trip icomp temtrim_comparator
+Xramp vdd_ramp 0 ramp trip osc run temtrim_ramp
+Xcomparator vdd_comp 0 ramp ref trip icomp 0 vdd temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control

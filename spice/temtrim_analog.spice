@@ -1,6 +1,6 @@
 * Temtrim analog channel
 
-.subckt temtrim_analog vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk
+.subckt temtrim_analog vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 osc_en osc_run osc_clk chop
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vbn vbp
 
 * trim and oscillator control from the logic
@@ -12,6 +12,7 @@ Xtrim4 trim4_a trim4 vdd vss sg13g2_buf_1
 Xtrim5 trim5_a trim5 vdd vss sg13g2_buf_1
 Xoscen osc_en_a osc_en vdd vss sg13g2_buf_1
 Xoscrun osc_run_a osc_run vdd vss sg13g2_buf_1
+Xchop chop_a chop vdd vss sg13g2_buf_1
 
 * splitter switch drives from the latched code
 Xcoden0 b0_n code0 vdd vss sg13g2_inv_1
@@ -47,19 +48,18 @@ Xsplitter vdd isplit out dump vss b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 Xbuffer vdd vss out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
 
 * oscillator
-Xramp vdd vss iosc ramp trip osc osc_run_a temtrim_ramp
-Xcomparator vdd vss ramp vref trip icomp temtrim_comparator
+Xramp vdd vss iosc trip osc osc_run_a temtrim_ramp
+Xcomparator vdd vss iosc vref trip icomp chop_a osc_en_a temtrim_comparator
 Xoscout osc_clk osc vdd vss sg13g2_buf_1
 
 * estimated wire loads between blocks
 Cwisplit isplit vss 15f
-Cwiosc iosc vss 10f
+Cwiosc iosc vss 15f ; the feed and the ramp are one net
 Cwout out vss 15f
 Cwdump dump vss 15f
 Cwibn ibias_n vss 10f
 Cwibp ibias_p vss 10f
 Cwicomp icomp vss 10f
-Cwramp ramp vss 5f
 Cwtrip trip vss 5f
 Cwosc osc vss 5f
 Cwvref vref vss 10f

@@ -1,56 +1,84 @@
-* Ramp comparator
-.subckt temtrim_comparator vdd vss inp inn out icomp
+* Ramp comparator, chopped and powered down with osc_en
+.subckt temtrim_comparator vdd vss inp inn out icomp chop osc_en
+
+* Enable
+xmn_enable_invert enable_n osc_en vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
+xmp_enable_invert enable_n osc_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
+xmp_bias_off icomp osc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds every PMOS source off while disabled
+
+* Chop phases, fast for the input switches and late for the output polarity
+xmn_chop_invert chop_n chop vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
+xmp_chop_invert chop_n chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
+xmn_chop_buffer chop_p chop_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
+xmp_chop_buffer chop_p chop_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
+xmn_late_first late_n chop_p vss vss sg13_lv_nmos w=0.3u l=2u ; L=2 um, about 0.7 ns a stage
+xmp_late_first late_n chop_p vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+xmn_late_second late late_n vss vss sg13_lv_nmos w=0.3u l=2u ; as xmn_late_first
+xmp_late_second late late_n vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+
+* Input chopper
+xmn_pass_plus gate_plus chop_n inp vss sg13_lv_nmos w=4u l=0.13u ; NMOS alone, the inputs stay below 0.45 V
+xmn_swap_plus gate_plus chop_p inn vss sg13_lv_nmos w=4u l=0.13u ; as xmn_pass_plus
+xmn_pass_minus gate_minus chop_n inn vss sg13_lv_nmos w=4u l=0.13u ; as xmn_pass_plus
+xmn_swap_minus gate_minus chop_p inp vss sg13_lv_nmos w=4u l=0.13u ; as xmn_pass_plus
 
 * Bias
 xmp_bias icomp icomp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 10 uA diode at gm/ID 15 (mos.csv L=0.5), copies keep 0.16 V at slow_cold
 xmp_tail tail icomp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 1:1 copy of the diode, 10 uA tail
 
 * Input pair
-xmp_input_plus load_plus inp tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; gm/ID 20 at 5 uA, 4 um2 for 1.1 mV sigma
-xmp_input_minus load_minus inn tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; matched to xmp_input_plus
+xmp_input_plus load_plus gate_plus tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; gm/ID 20 at 5 uA
+xmp_input_minus load_minus gate_minus tail vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; matched to xmp_input_plus
 
 * Diode loads with weak cross-coupling
-xmn_load_plus load_plus load_plus vss vss sg13_lv_nmos w=1u l=0.25u ; gm/ID 15 at 4.3 uA, short L for a 0.25 ns pole, most of the offset
+xmn_load_plus load_plus load_plus vss vss sg13_lv_nmos w=1u l=0.25u ; gm/ID 15 at 4.3 uA, short L for a 0.25 ns pole
 xmn_load_minus load_minus load_minus vss vss sg13_lv_nmos w=1u l=0.25u ; matched to xmn_load_plus
 xmn_cross_plus load_plus load_minus vss vss sg13_lv_nmos w=0.15u l=0.25u ; 0.15 of the diode, gain 1/(1-0.15) without latching
 xmn_cross_minus load_minus load_plus vss vss sg13_lv_nmos w=0.15u l=0.25u ; matched to xmn_cross_plus
 
 * Copies into the summing node
-xmn_copy_plus mirror load_plus vss vss sg13_lv_nmos w=0.8u l=0.25u ; 0.8 of the diode current, sized for the 40 uA budget
+xmn_copy_plus mirror load_plus vss vss sg13_lv_nmos w=0.8u l=0.25u ; 0.8 of the diode current
 xmn_copy_minus sum load_minus vss vss sg13_lv_nmos w=0.8u l=0.25u ; matched to xmn_copy_plus
-xmp_mirror_diode mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at 3.5 uA, small for a fast mirror pole
+xmp_mirror_diode mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at 3.5 uA
 xmp_mirror_out sum mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; matched to xmp_mirror_diode
 
-* Transimpedance stage
-xmn_amplifier amplified sum vss vss sg13_lv_nmos w=0.15u l=0.25u ; minimum width, L=0.25 limits the crowbar current near threshold
-xmp_amplifier amplified sum vdd vdd sg13_lv_pmos w=1.8u l=0.25u ; 12 times xmn_amplifier puts the threshold near the mirror node at typical
-xmn_feedback sum vdd amplified vss sg13_lv_nmos w=0.15u l=10u ; long transmission gate, about 100 kOhm of feedback
+* Transimpedance stage, its supply cut and its input held low while disabled
+xmp_amp_head amp_head enable_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ; twice xmp_amplifier, about 0.1 V drop
+xmn_amplifier amplified sum vss vss sg13_lv_nmos w=0.15u l=0.25u ; minimum width
+xmp_amplifier amplified sum amp_head vdd sg13_lv_pmos w=1.8u l=0.25u ; 12 times xmn_amplifier
+xmn_feedback sum vdd amplified vss sg13_lv_nmos w=0.15u l=10u ; about 100 kOhm of feedback
 xmp_feedback sum vss amplified vdd sg13_lv_pmos w=0.15u l=10u ; pair of xmn_feedback
-xmp_clamp_up amplified amplified sum sum sg13_lv_pmos w=0.15u l=0.13u ; minimum clamp, keeps the stage out of saturation far from the trip
+xmp_clamp_up amplified amplified sum sum sg13_lv_pmos w=0.15u l=0.13u ; minimum clamp
 xmp_clamp_down sum sum amplified amplified sg13_lv_pmos w=0.15u l=0.13u ; reverse clamp
+xmn_sum_hold sum enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds the summing node low while disabled
 
 * Gain inverters
-* There is no release hysteresis. Its switch on the summing node made the transient stop with
-* 'timestep too small' at the trips, and the ramp cell's stretch rides out a short release.
-xmn_gain_first gain_first amplified vss vss sg13_lv_nmos w=0.15u l=0.13u ; same 1:12 ratio as the amplifier, threshold near its output at balance
+xmn_gain_first gain_first amplified vss vss sg13_lv_nmos w=0.15u l=0.13u ; 1:12
 xmp_gain_first gain_first amplified vdd vdd sg13_lv_pmos w=1.8u l=0.13u ; short L for speed
 xmn_gain_second gain_second gain_first vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
-xmp_gain_second gain_second gain_first vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
+xmp_gain_second gain_second gain_first vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 xmn_gain_third gain_third gain_second vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
-xmp_gain_third gain_third gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
+xmp_gain_third gain_third gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 
-* Bias detect
-xmp_detect detect icomp vdd vdd sg13_lv_pmos w=1.5u l=0.5u ; 1.5 uA copy of the bias
-xmn_detect_pull detect vdd detect_stack vss sg13_lv_nmos w=0.15u l=10u ; weak pull-down, under 1 uA with xmn_detect_stack
-xmn_detect_stack detect_stack vdd vss vss sg13_lv_nmos w=0.15u l=10u ; second half of the pull-down
-xmn_detect_invert detect_n detect vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum inverter
-xmp_detect_invert detect_n detect vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum inverter
+* Output polarity: decision_n = not(gain_second.late_n.chop_n + gain_third.late.chop_p)
+xmn_pick_a1 decision_n gain_second pick_a1 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmn_pick_a2 pick_a1 late_n pick_a2 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmn_pick_a3 pick_a2 chop_n vss vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmn_pick_b1 decision_n gain_third pick_b1 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmn_pick_b2 pick_b1 late pick_b2 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmn_pick_b3 pick_b2 chop_p vss vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
+xmp_pick_a1 pick_up gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three, then series
+xmp_pick_a2 pick_up late_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
+xmp_pick_a3 pick_up chop_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
+xmp_pick_b1 decision_n gain_third pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
+xmp_pick_b2 decision_n late pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
+xmp_pick_b3 decision_n chop_p pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
 
-* Output, low whenever the bias is cut
-xmn_output out gain_third vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the ramp cell's fire gate
-xmn_output_hold out detect_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low without bias
-xmp_output output_stack gain_third vdd vdd sg13_lv_pmos w=2u l=0.13u ; series pair, 4 times the NMOS
-xmp_output_enable out detect_n output_stack vdd sg13_lv_pmos w=2u l=0.13u ; series pair
+* Output, low while disabled: out = nor(decision_n, enable_n)
+xmn_output out decision_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the ramp cell's fire gate
+xmn_output_hold out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low while disabled
+xmp_output output_stack decision_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; series pair
+xmp_output_enable out enable_n output_stack vdd sg13_lv_pmos w=2u l=0.13u ; series pair
 
 * Wire loads
 Cw_load_plus load_plus vss 2f
@@ -58,4 +86,6 @@ Cw_load_minus load_minus vss 2f
 Cw_mirror mirror vss 1f
 Cw_sum sum vss 1f
 Cw_amplified amplified vss 1f
+Cw_gate_plus gate_plus vss 2f
+Cw_gate_minus gate_minus vss 2f
 .ends

@@ -1,9 +1,10 @@
 * Oscillator ramp and discharge
-.subckt temtrim_ramp vdd vss ichg ramp trip osc run
+.subckt temtrim_ramp vdd vss ramp trip osc run
 
-* Charge path and timing capacitor
-* The period is tuned with xc_timing alone: w and l move together.
-xr_link ichg ramp vss rppd w=2u l=0.5u ; about 100 Ohm link, 1 mV at 10 uA
+* Timing capacitor, charged on the ramp node itself
+* The period is tuned with xc_timing alone: w and l move together. A 100 Ohm rppd link between the
+* feed and the ramp made the transient stop at the trips at the kit's default tolerances, and
+* carried no function, so the feed enters on the ramp.
 xc_timing ramp vss cap_cmim w=39.65u l=39.65u ; 2.36 pF, 100 ns at 10 uA with dead time and parasitics
 
 * Stretch the trip

@@ -39,7 +39,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 | temtrim_master | vdd vss trim0..trim5 osc_en isplit iosc ibias_n ibias_p icomp vgate | NMOS beta multiplier with K = 8 in weak inversion, cascoded so that both core devices see the same drain voltage. Binary rppd trim in the source of the wide device, each segment shorted by 2^(5-k) copies of one switch. Sources 10 uA into isplit and iosc (through a replica of one splitter unit), 5 uA into ibias_n, sinks 5 uA from ibias_p and 10 uA from icomp. |
 | temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
 | temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode whose mirrors return 8 (n) or 4 (p) times that current to the line, a tail that follows the loop's output current, and a slew boost on PMOS gates. Force and sense are separate ports so that each loop can be opened. |
-| temtrim_ramp | vdd vss ichg ramp trip osc run | 2.36 pF cap_cmim, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
+| temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
 | temtrim_comparator | vdd vss inp inn out icomp | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. Its output is held low when icomp is cut. |
 
 The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The logic (rtl/temtrim_logic.sv) joins the calibration (rtl/temtrim_cal.sv), the serial shift register (rtl/temtrim_serial.sv) and the code latch (rtl/temtrim_code_latch.sv). In the channel testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv), whose output vector leaves out the shift register's word (doc/failures.rst).
