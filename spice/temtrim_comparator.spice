@@ -1,4 +1,4 @@
-* Ramp comparator, chopped and powered down with osc_en
+* Ramp comparator
 .subckt temtrim_comparator vdd vss inp inn out icomp chop osc_en
 
 * Enable
@@ -6,15 +6,19 @@ xmn_enable_invert enable_n osc_en vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum 
 xmp_enable_invert enable_n osc_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
 xmp_bias_off icomp osc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds every PMOS source off while disabled
 
-* Chop phases, fast for the input switches and late for the output polarity
+* Chop phases
 xmn_chop_invert chop_n chop vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
 xmp_chop_invert chop_n chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
 xmn_chop_buffer chop_p chop_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
 xmp_chop_buffer chop_p chop_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1 for equal edges
-xmn_late_first late_n chop_p vss vss sg13_lv_nmos w=0.3u l=2u ; L=2 um, about 0.7 ns a stage
-xmp_late_first late_n chop_p vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
-xmn_late_second late late_n vss vss sg13_lv_nmos w=0.3u l=2u ; as xmn_late_first
-xmp_late_second late late_n vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+xmn_late_first late_first chop_p vss vss sg13_lv_nmos w=0.3u l=2u ; L=2 um, about 0.7 ns a stage, four stages outlast the glitch
+xmp_late_first late_first chop_p vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+xmn_late_second late_second late_first vss vss sg13_lv_nmos w=0.3u l=2u ; as xmn_late_first
+xmp_late_second late_second late_first vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+xmn_late_third late_n late_second vss vss sg13_lv_nmos w=0.3u l=2u ; as xmn_late_first
+xmp_late_third late_n late_second vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
+xmn_late_fourth late late_n vss vss sg13_lv_nmos w=0.3u l=2u ; as xmn_late_first
+xmp_late_fourth late late_n vdd vdd sg13_lv_pmos w=0.6u l=2u ; as xmn_late_first
 
 * Input chopper
 xmn_pass_plus gate_plus chop_n inp vss sg13_lv_nmos w=4u l=0.13u ; NMOS alone, the inputs stay below 0.45 V
@@ -36,11 +40,23 @@ xmn_load_minus load_minus load_minus vss vss sg13_lv_nmos w=1u l=0.25u ; matched
 xmn_cross_plus load_plus load_minus vss vss sg13_lv_nmos w=0.15u l=0.25u ; 0.15 of the diode, gain 1/(1-0.15) without latching
 xmn_cross_minus load_minus load_plus vss vss sg13_lv_nmos w=0.15u l=0.25u ; matched to xmn_cross_plus
 
-* Copies into the summing node
-xmn_copy_plus mirror load_plus vss vss sg13_lv_nmos w=0.8u l=0.25u ; 0.8 of the diode current
-xmn_copy_minus sum load_minus vss vss sg13_lv_nmos w=0.8u l=0.25u ; matched to xmn_copy_plus
-xmp_mirror_diode mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at 3.5 uA
-xmp_mirror_out sum mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; matched to xmp_mirror_diode
+* Copies and the PMOS mirror, chopped as pairs
+* In either state the side that carries the ramp feeds the mirror's diode, so the summing node and
+* the stages after it always switch the same way.
+xmn_copy_plus side_plus load_plus vss vss sg13_lv_nmos w=0.8u l=0.25u ; 0.8 of the diode current
+xmn_copy_minus side_minus load_minus vss vss sg13_lv_nmos w=0.8u l=0.25u ; matched to xmn_copy_plus
+xmp_mirror_plus side_plus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at 3.5 uA
+xmp_mirror_minus side_minus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; matched to xmp_mirror_plus
+
+* Mirror switches, transmission gates for the 0.5 to 0.7 V levels at slow_cold
+xmn_diode_plus side_plus chop_n mirror vss sg13_lv_nmos w=1u l=0.13u ; gate line only, no DC current
+xmp_diode_plus side_plus chop_p mirror vdd sg13_lv_pmos w=1u l=0.13u ; pair of xmn_diode_plus
+xmn_diode_minus side_minus chop_p mirror vss sg13_lv_nmos w=1u l=0.13u ; as xmn_diode_plus
+xmp_diode_minus side_minus chop_n mirror vdd sg13_lv_pmos w=1u l=0.13u ; as xmp_diode_plus
+xmn_sum_plus side_plus chop_p sum vss sg13_lv_nmos w=2u l=0.13u ; carries the difference current
+xmp_sum_plus side_plus chop_n sum vdd sg13_lv_pmos w=2u l=0.13u ; pair of xmn_sum_plus
+xmn_sum_minus side_minus chop_n sum vss sg13_lv_nmos w=2u l=0.13u ; as xmn_sum_plus
+xmp_sum_minus side_minus chop_p sum vdd sg13_lv_pmos w=2u l=0.13u ; as xmp_sum_plus
 
 * Transimpedance stage, its supply cut and its input held low while disabled
 xmp_amp_head amp_head enable_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ; twice xmp_amplifier, about 0.1 V drop
@@ -60,25 +76,28 @@ xmp_gain_second gain_second gain_first vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 xmn_gain_third gain_third gain_second vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
 xmp_gain_third gain_third gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 
-* Output polarity: decision_n = not(gain_second.late_n.chop_n + gain_third.late.chop_p)
-xmn_pick_a1 decision_n gain_second pick_a1 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmn_pick_a2 pick_a1 late_n pick_a2 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmn_pick_a3 pick_a2 chop_n vss vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmn_pick_b1 decision_n gain_third pick_b1 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmn_pick_b2 pick_b1 late pick_b2 vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmn_pick_b3 pick_b2 chop_p vss vss sg13_lv_nmos w=0.6u l=0.13u ; series of three
-xmp_pick_a1 pick_up gain_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three, then series
-xmp_pick_a2 pick_up late_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
-xmp_pick_a3 pick_up chop_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
-xmp_pick_b1 decision_n gain_third pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
-xmp_pick_b2 decision_n late pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
-xmp_pick_b3 decision_n chop_p pick_up vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel three
+* Blank while the chop states settle, agree = not(chop_p.late_n + chop_n.late)
+* Each chop edge passes the summing node through the opposite polarity for about a nanosecond,
+* while the loads swap. out is held low until late has followed chop, about 3 ns, so that the
+* glitch can't fire a second discharge.
+xmn_agree_a1 agree chop_p agree_a vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmn_agree_a2 agree_a late_n vss vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmn_agree_b1 agree chop_n agree_b vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmn_agree_b2 agree_b late vss vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmp_agree_a1 agree_up chop_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair, then series
+xmp_agree_a2 agree_up late_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
+xmp_agree_b1 agree chop_n agree_up vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
+xmp_agree_b2 agree late agree_up vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
+xmn_blank_invert blank agree vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
+xmp_blank_invert blank agree vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 
-* Output, low while disabled: out = nor(decision_n, enable_n)
-xmn_output out decision_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the ramp cell's fire gate
+* Output, out = nor(gain_third, enable_n, blank)
+xmn_output out gain_third vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the ramp cell's fire gate
 xmn_output_hold out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low while disabled
-xmp_output output_stack decision_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; series pair
-xmp_output_enable out enable_n output_stack vdd sg13_lv_pmos w=2u l=0.13u ; series pair
+xmn_output_blank out blank vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low while blanked
+xmp_output output_stack gain_third vdd vdd sg13_lv_pmos w=3u l=0.13u ; series of three
+xmp_output_enable output_enable enable_n output_stack vdd sg13_lv_pmos w=3u l=0.13u ; series of three
+xmp_output_blank out blank output_enable vdd sg13_lv_pmos w=3u l=0.13u ; series of three
 
 * Wire loads
 Cw_load_plus load_plus vss 2f
