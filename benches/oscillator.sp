@@ -1,4 +1,9 @@
-Temtrim oscillator period at 10 uA
+Temtrim oscillator period at 10 uA in each chop state
+
+* Tighten the tolerance
+* With chop high the transient stopped with 'timestep too small' at a trip at typical (722 ns) at
+* the default reltol. model_mc and the channel decks run at the same tolerance.
+.options reltol=1e-4
 
 * Power each block from its own supply
 Vdd vdd 0 {vdd}
@@ -28,9 +33,13 @@ Cref ref 0 1p
 Vrun run_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Xrun run run_source vdd 0 sg13g2_buf_1
 
+* Hold chop from a bench source, low in the first transient and high in the second
+Vchop chop 0 0
+.csparam chop_high = {vdd}
+
 * Load the clock with a kit inverter
 Xramp vdd_ramp 0 ramp trip osc run temtrim_ramp
-Xcomparator vdd_comp 0 ramp ref trip icomp 0 vdd temtrim_comparator
+Xcomparator vdd_comp 0 ramp ref trip icomp chop vdd temtrim_comparator
 Xload osc_n osc vdd 0 sg13g2_inv_1
 
 .control
@@ -38,8 +47,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(osc) i(vcomp) i(vramp) @n.xmrep.nsg13_lv_pmos[ids]
+
+* Chop low
 tran 5n 1600n
 let ichg = abs(@n.xmrep.nsg13_lv_pmos[ids])
-wrdata oscillator.txt v(ramp) v(osc) i(vcomp) i(vramp) ichg
+wrdata oscillator_a.txt v(ramp) v(osc) i(vcomp) i(vramp) ichg
+
+* Chop high
+alter vchop dc = $&chop_high
+tran 5n 1600n
+let ichg = abs(@n.xmrep.nsg13_lv_pmos[ids])
+wrdata oscillator_b.txt v(ramp) v(osc) i(vcomp) i(vramp) ichg
 .endc
 .end

@@ -34,8 +34,9 @@ FIGURES = {
     "startup": lambda folder: startup.figures(table(folder, "startup")),
     "comparator": lambda folder: oscillator.comparator_figures(
         table(folder, "comparator"), report.environment_float("SIGNOFF_VDD")),
-    "oscillator": lambda folder: oscillator.oscillator_figures(
-        table(folder, "oscillator"), report.environment_float("SIGNOFF_VDD")),
+    "oscillator": lambda folder: oscillator.chopped_figures(
+        [table(folder, f"oscillator_{state}") for state in oscillator.CHOP_STATES],
+        report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),

@@ -8,6 +8,7 @@ FIRST_PERIOD = 2
 PERIODS = 10
 LOW_V = 0.1
 HIGH_V = 0.3
+CHOP_STATES = ("a", "b")
 
 
 def comparator_figures(table, vdd):
@@ -45,6 +46,25 @@ def oscillator_figures(table, vdd):
         "ramp_supply_ua": -1e6 * waves.mean_between(time, waves.column(table, "i(vramp)"), first, last),
         "ichg_ua": 1e6 * waves.mean_between(time, waves.column(table, "ichg"), first, last),
     }
+
+
+def chopped_figures(tables, vdd):
+    """Each chop state's period and dead time, and the mean of the two states' figures.
+
+    tables holds the runs with chop low (state a) and chop high (state b), in that order. A count
+    window spends about half its time in each state, so the mean period is the one that it sees.
+    """
+    if len(tables) != len(CHOP_STATES):
+        raise waves.MeasureError(f"expected a run for each of the {len(CHOP_STATES)} chop states, got {len(tables)}")
+    states = [oscillator_figures(table, vdd) for table in tables]
+    figures = {}
+    for name in ("period_ns", "dead_ns"):
+        stem = name.removesuffix("_ns")
+        for state, result in zip(CHOP_STATES, states):
+            figures[f"{stem}_{state}_ns"] = result[name]
+    for name in states[0]:
+        figures[name] = float(np.mean([result[name] for result in states]))
+    return figures
 
 
 def ramp_timing(table, vdd):

@@ -116,3 +116,26 @@ def test_ramp_timing_without_osc_or_ramp():
         oscillator.ramp_timing(flat, VDD)
     with pytest.raises(waves.MeasureError):
         oscillator.ramp_timing({k: v for k, v in table.items() if k != "ichg"}, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(95e-9, 105e-9), (105e-9, 95e-9)])
+def test_chopped_figures_keep_each_state(first, second):
+    """Each state's period stays with its own run, and the row's period is their mean."""
+    tables = [oscillator_table(first, 2.0e-9), oscillator_table(second, 3.0e-9)]
+    result = oscillator.chopped_figures(tables, VDD)
+    assert result["period_a_ns"] == pytest.approx(1e9 * first, rel=1e-3)
+    assert result["period_b_ns"] == pytest.approx(1e9 * second, rel=1e-3)
+    assert result["period_ns"] == pytest.approx(100.0, rel=1e-3)
+    assert result["dead_a_ns"] == pytest.approx(2.0, abs=0.05)
+    assert result["dead_b_ns"] == pytest.approx(3.0, abs=0.05)
+    assert result["dead_ns"] == pytest.approx(2.5, abs=0.05)
+    assert result["comp_supply_ua"] == pytest.approx(40)
+
+
+def test_chopped_figures_refuse_a_missing_state_or_a_stopped_run():
+    table = oscillator_table(100e-9, 2.5e-9)
+    with pytest.raises(waves.MeasureError):
+        oscillator.chopped_figures([table], VDD)
+    stopped = dict(table, **{"v(osc)": np.zeros_like(table["time"])})
+    with pytest.raises(waves.MeasureError):
+        oscillator.chopped_figures([table, stopped], VDD)

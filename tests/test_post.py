@@ -46,3 +46,10 @@ def test_known_trim_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "step_max_pct = 1.5\n" in result.stdout
     assert "span_low_ua = 6\n" in result.stdout
+
+
+def test_oscillator_needs_both_chop_states(tmp_path):
+    (tmp_path / "oscillator_a.txt").write_text(" time v(ramp) v(osc)\n 0 0 0\n 1e-9 0.1 0\n")
+    result = run(tmp_path, "oscillator", environment={"SIGNOFF_VDD": "1.2"})
+    assert result.returncode == 1
+    assert "missing waveform file" in result.stderr and "oscillator_b.txt" in result.stderr
