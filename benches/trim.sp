@@ -48,6 +48,7 @@ setplot new
 set sweep = $curplot
 let supply = {$first}.supply_level
 let current = vector(64)
+let copy_match = vector(64)
 
 * Step through every code
 let code = 0
@@ -66,32 +67,24 @@ while code < 64
   alter vcode5 dc = $&level5
   op
   let sourced = abs(@n.xsplit_unit.nsg13_lv_pmos[ids])
+  let copy_ratio = @n.xdut.xmp_osc.nsg13_lv_pmos[ids] / @n.xdut.xmp_split.nsg13_lv_pmos[ids]
   set point = $curplot
   setplot $sweep
   let current[code] = {$point}.sourced * 1e6
+  let copy_match[code] = 100 * ({$point}.copy_ratio - 1)
   destroy $point
   let code = code + 1
 end
 
-* Check the oscillator copy against the splitter copy at the reset code
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-alter vcode4 dc = 0
-alter vcode5 dc = $&supply
-op
-let copy_ratio = @n.xdut.xmp_osc.nsg13_lv_pmos[ids] / @n.xdut.xmp_split.nsg13_lv_pmos[ids]
-set reset_point = $curplot
-setplot $sweep
-let copy_match = 100 * ({$reset_point}.copy_ratio - 1)
-echo "copy_match_pct = $&copy_match"
+* Print the oscillator copy against the splitter copy at the reset code
+let reset_match = copy_match[32]
+echo "copy_match_pct = $&reset_match"
 
 * Write the currents for the figures
 let code = vector(64)
 setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt current
+wrdata trim.txt current copy_match
 .endc
 .end
