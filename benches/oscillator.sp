@@ -1,9 +1,11 @@
 Temtrim oscillator period at 10 uA in each chop state
 
-* Tighten the tolerance
-* With chop high the transient stopped with 'timestep too small' at a trip at typical (722 ns) at
-* the default reltol. model_mc and the channel decks run at the same tolerance.
-.options reltol=1e-4
+* Tighten the tolerances
+* With chop high the transient stopped with 'timestep too small' as the comparator swung towards
+* its trip: at typical at the default reltol, and at reltol=1e-4 in 9 of 60 model_mc decks at
+* typical and in the nominal deck at 9 uA. A charge tolerance of 3e-15 C (default 1e-14) ran all ten
+* through at about the same cost, where 1e-16 took twice as long.
+.options reltol=1e-4 chgtol=3e-15
 
 * Power each block from its own supply
 Vdd vdd 0 {vdd}
