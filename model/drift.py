@@ -39,9 +39,9 @@ def main():
         headers[temp] = work / f"header_{temp}c.spice"
         headers[temp].write_text(header_at(text, temp))
 
-    currents, trim_log = mc.trim_sweep(root, work, headers[CALIBRATION_C], netlist, f"trim_{CALIBRATION_C}c")
+    currents, copy_match = mc.trim_sweep(root, work, headers[CALIBRATION_C], netlist, f"trim_{CALIBRATION_C}c")
     timings = mc.oscillator_timings(root, work, headers[CALIBRATION_C], netlist, vdd)
-    code, _, _ = mc.sample_channel(currents, mc.echoed(trim_log, "copy_match_pct"), timings).calibrate()
+    code, _, _ = mc.sample_channel(currents, copy_match, timings).calibrate()
     # the current that the trim sweep read at the frozen code, at each temperature
     reference = float(currents[code])
     figures = {"code": code, "trimmed_27c_ua": reference}

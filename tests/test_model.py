@@ -155,6 +155,28 @@ def test_channel_calibrates_to_the_count():
     assert len(decisions) == 6
 
 
+def test_oscillator_per_state_charges_about_the_common_charge():
+    # 1030 fC with +-7.77 mV about 0.4 V gives each state its own charge, 1050 and 1010 fC
+    offset = 0.4 * 20 / 1030
+    oscillator = Oscillator(1030.0, 3.0, 1.5, offsets_v=(offset, -offset))
+    assert oscillator.period_ns(10.0, 0) == pytest.approx(108.0)
+    assert oscillator.period_ns(10.0, 1) == pytest.approx(104.0)
+    assert oscillator.first_edge_ns(10.0) == pytest.approx(106.5)
+
+
+def test_channel_bias_gain_scales_the_current_not_the_code():
+    master = Master.from_ends(5.0, 15.0)
+    oscillator = Oscillator(1000.0, 2.0, 1.0, offsets_v=(0.02, -0.02))
+    code, current, decisions = Channel(master, oscillator).calibrate()
+    gained = Channel(master, oscillator, bias_gain=0.97).calibrate()
+    assert gained[0] == code
+    assert gained[1] == pytest.approx(0.97 * current)
+    assert gained[2] == decisions
+    for gain in (0.0, -1.0, float("nan"), None):
+        with pytest.raises(ModelError):
+            Channel(master, oscillator, bias_gain=gain)
+
+
 def test_error_and_drift():
     assert error_pct(10.5) == pytest.approx(5.0)
     assert error_pct(9.9, mim_scale=0.9) == pytest.approx(10.0)
