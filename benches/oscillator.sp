@@ -3,8 +3,9 @@ Temtrim oscillator period at 10 uA in each chop state
 * Tighten the tolerances
 * With chop high the transient stopped with 'timestep too small' as the comparator swung towards
 * its trip: at typical at the default reltol, and at reltol=1e-4 in 9 of 60 model_mc decks at
-* typical and in the nominal deck at 9 uA. A charge tolerance of 3e-15 C (default 1e-14) ran all ten
-* through at about the same cost, where 1e-16 took twice as long.
+* typical and in its nominal deck at 9 uA. A charge tolerance of 3e-15 C (default 1e-14) ran those
+* ten and the 60 decks of a later 30-sample run at typical through, at about the cost of reltol=1e-4
+* alone. 1e-16 also ran the ten but took twice as long.
 .options reltol=1e-4 chgtol=3e-15
 
 * Power each block from its own supply

@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from measure.waves import MeasureError
 from model import mc
 from model.temtrim_model import Channel, Master, ModelError, Oscillator
 
@@ -219,3 +220,25 @@ def test_simulate_passes_a_clean_log_and_places_the_options(tmp_path, monkeypatc
     fake_ngspice(monkeypatch, "bias_copy_ua = 9.9\n")
     assert "bias_copy_ua" in mc.simulate("deck", "deck", root, work, "/h.spice", "/n.spice")
     assert mc.OPTIONS in (work / "deck.sp").read_text().splitlines()
+
+
+def fake_trim_deck(monkeypatch, table):
+    def simulate(bench, name, root, work, header, netlist, replace=None):
+        (work / "trim.txt").write_text(table)
+        return "copy_match_pct = 0\n"
+    monkeypatch.setattr(mc, "simulate", simulate)
+
+
+def test_trim_sweep_reads_currents_and_copy_match(tmp_path, monkeypatch):
+    fake_trim_deck(monkeypatch, " code current copy_match\n 0 6.5 0.25\n 1 6.6 -0.5\n")
+    currents, match = mc.trim_sweep(tmp_path, tmp_path, "/h.spice", "/n.spice", "trim_27c")
+    assert list(currents) == [6.5, 6.6]
+    assert list(match) == [0.25, -0.5]
+    assert (tmp_path / "trim_27c.txt").is_file()
+
+
+@pytest.mark.parametrize("table", [" code current\n 0 6.5\n", " code current copy_match\n 0 6.5 oops\n"])
+def test_trim_sweep_refuses_a_table_without_the_match(tmp_path, monkeypatch, table):
+    fake_trim_deck(monkeypatch, table)
+    with pytest.raises(MeasureError):
+        mc.trim_sweep(tmp_path, tmp_path, "/h.spice", "/n.spice")
