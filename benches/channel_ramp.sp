@@ -5,11 +5,12 @@ Temtrim channel calibrating after a supply ramp
 
 .include benches/channel.inc
 
-* Tighten the tolerance for the whole channel
-* At the default reltol the transient stopped with 'timestep too small' at a trip at
-* fast_highres_cold (19.4 us, at vref), and at slow_cold and slow_lowres_hot with an earlier
-* oscillator, although typical ran through.
-.options reltol=1e-4
+* Tighten the tolerances for the whole channel
+* At the default tolerances the transient stops with 'timestep too small' at some trips. On a stress
+* deck of the ramp and the chopped comparator (20 us, five corners, four mismatch samples each),
+* reltol=1e-4 alone stopped 2 of 20 runs, and with a charge tolerance of 3e-15 C (default 1e-14)
+* none stopped, at about 40 % more timepoints.
+.options reltol=1e-4 chgtol=3e-15
 
 * supply from 0 V on a 10 us ramp, reset held 2 us past the end of the ramp
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -49,14 +49,14 @@ xmp_mirror_plus side_plus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at
 xmp_mirror_minus side_minus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; matched to xmp_mirror_plus
 
 * Mirror switches, transmission gates for the 0.5 to 0.7 V levels at slow_cold
-xmn_diode_plus side_plus chop_n mirror vss sg13_lv_nmos w=1u l=0.13u ; gate line only, no DC current
-xmp_diode_plus side_plus chop_p mirror vdd sg13_lv_pmos w=1u l=0.13u ; pair of xmn_diode_plus
-xmn_diode_minus side_minus chop_p mirror vss sg13_lv_nmos w=1u l=0.13u ; as xmn_diode_plus
-xmp_diode_minus side_minus chop_n mirror vdd sg13_lv_pmos w=1u l=0.13u ; as xmp_diode_plus
-xmn_sum_plus side_plus chop_p sum vss sg13_lv_nmos w=2u l=0.13u ; carries the difference current
-xmp_sum_plus side_plus chop_n sum vdd sg13_lv_pmos w=2u l=0.13u ; pair of xmn_sum_plus
-xmn_sum_minus side_minus chop_n sum vss sg13_lv_nmos w=2u l=0.13u ; as xmn_sum_plus
-xmp_sum_minus side_minus chop_p sum vdd sg13_lv_pmos w=2u l=0.13u ; as xmp_sum_plus
+xmn_diode_plus side_plus chop_n mirror vss sg13_lv_nmos w=0.3u l=0.13u ; gate line only, no DC current, small for the summing node's load
+xmp_diode_plus side_plus chop_p mirror vdd sg13_lv_pmos w=0.3u l=0.13u ; pair of xmn_diode_plus
+xmn_diode_minus side_minus chop_p mirror vss sg13_lv_nmos w=0.3u l=0.13u ; as xmn_diode_plus
+xmp_diode_minus side_minus chop_n mirror vdd sg13_lv_pmos w=0.3u l=0.13u ; as xmp_diode_plus
+xmn_sum_plus side_plus chop_p sum vss sg13_lv_nmos w=0.6u l=0.13u ; in series with a current source, so its resistance hardly matters
+xmp_sum_plus side_plus chop_n sum vdd sg13_lv_pmos w=0.6u l=0.13u ; pair of xmn_sum_plus
+xmn_sum_minus side_minus chop_n sum vss sg13_lv_nmos w=0.6u l=0.13u ; as xmn_sum_plus
+xmp_sum_minus side_minus chop_p sum vdd sg13_lv_pmos w=0.6u l=0.13u ; as xmp_sum_plus
 
 * Transimpedance stage, its supply cut and its input held low while disabled
 xmp_amp_head amp_head enable_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ; twice xmp_amplifier, about 0.1 V drop
@@ -88,16 +88,18 @@ xmp_agree_a1 agree_up chop_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
 xmp_agree_a2 agree_up late_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
 xmp_agree_b1 agree chop_n agree_up vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
 xmp_agree_b2 agree late agree_up vdd sg13_lv_pmos w=1.2u l=0.13u ; parallel pair
-xmn_blank_invert blank agree vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum inverter
-xmp_blank_invert blank agree vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2:1
 
-* Output, out = nor(gain_third, enable_n, blank)
+* Hold out low while blanked or disabled, hold = nand(agree, osc_en)
+xmn_hold_agree hold agree hold_stack vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmn_hold_enable hold_stack osc_en vss vss sg13_lv_nmos w=0.6u l=0.13u ; series pair
+xmp_hold_agree hold agree vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel pair
+xmp_hold_enable hold osc_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; parallel pair
+
+* Output, out = nor(gain_third, hold)
 xmn_output out gain_third vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the ramp cell's fire gate
-xmn_output_hold out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low while disabled
-xmn_output_blank out blank vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low while blanked
-xmp_output output_stack gain_third vdd vdd sg13_lv_pmos w=3u l=0.13u ; series of three
-xmp_output_enable output_enable enable_n output_stack vdd sg13_lv_pmos w=3u l=0.13u ; series of three
-xmp_output_blank out blank output_enable vdd sg13_lv_pmos w=3u l=0.13u ; series of three
+xmn_output_hold out hold vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds out low
+xmp_output_hold output_stack hold vdd vdd sg13_lv_pmos w=2u l=0.13u ; series pair, 4 times the NMOS
+xmp_output out gain_third output_stack vdd sg13_lv_pmos w=2u l=0.13u ; series pair, signal device next to the output
 
 * Wire loads
 Cw_load_plus load_plus vss 2f
