@@ -36,6 +36,8 @@ FIGURES = {
         table(folder, "comparator"), report.environment_float("SIGNOFF_VDD")),
     "oscillator": lambda folder: oscillator.oscillator_figures(
         table(folder, "oscillator"), report.environment_float("SIGNOFF_VDD")),
+    "offset": lambda folder: oscillator.offset_figures(
+        table(folder, "offset"), report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),

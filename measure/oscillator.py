@@ -10,16 +10,54 @@ LOW_V = 0.1
 HIGH_V = 0.3
 
 
+def chop_edges_in_discharge(time, chop, osc, vdd):
+    """Number of chop edges, each of which must come while osc is high, the ramp discharging."""
+    rises = waves.crossings(time, osc, vdd / 2, "rise")
+    falls = waves.crossings(time, osc, vdd / 2, "fall")
+    edges = np.sort(np.concatenate((waves.crossings(time, chop, vdd / 2, "rise"),
+                                    waves.crossings(time, chop, vdd / 2, "fall"))))
+    for edge in edges:
+        before = rises[rises <= edge]
+        if len(before) == 0 or np.any((falls > before[-1]) & (falls < edge)):
+            raise waves.MeasureError(f"chop switches at {1e9 * edge:.3f} ns, outside the discharge")
+    return len(edges)
+
+
+def chop_trips(time, trip, osc, chop, vdd, after=None):
+    """The first two trips, the first in chop state 0 and the second in state 1, chop having switched
+    once between them while the ramp discharged."""
+    trips = [waves.crossing(time, trip, vdd / 2, "rise", number, after=after) for number in (1, 2)]
+    between = (time > trips[0]) & (time < trips[1])
+    window = np.concatenate(([trips[0]], time[between], [trips[1]]))
+    levels = np.interp(window, time, chop)
+    if levels[0] > vdd / 2:
+        raise waves.MeasureError("chop is high at the first trip")
+    if levels[-1] < vdd / 2:
+        raise waves.MeasureError("chop is low at the second trip")
+    if chop_edges_in_discharge(window, levels, np.interp(window, time, osc), vdd) != 1:
+        raise waves.MeasureError("chop switches more than once between the trips")
+    return trips
+
+
 def comparator_figures(table, vdd):
-    """Delay from the ramp crossing the threshold to trip rising, on the first two trips."""
+    """Delay from the ramp crossing the threshold to trip rising, on the first trip in each chop state."""
     time = waves.column(table, "time")
     ramp = waves.column(table, "v(ramp)")
     trip = waves.column(table, "v(trip)")
-    delays = []
-    for number in (1, 2):
-        cross = waves.crossing(time, ramp, THRESHOLD_V, "rise", number)
-        delays.append(waves.crossing(time, trip, vdd / 2, "rise", after=cross) - cross)
-    return {"first_ns": 1e9 * delays[0], "second_ns": 1e9 * delays[1], "delay_ns": 1e9 * max(delays)}
+    cross = waves.crossing(time, ramp, THRESHOLD_V, "rise")
+    trips = chop_trips(time, trip, waves.column(table, "v(osc)"), waves.column(table, "v(chop)"), vdd, after=cross)
+    delays = [trips[0] - cross, trips[1] - waves.crossing(time, ramp, THRESHOLD_V, "rise", after=trips[0])]
+    return {"delay_a_ns": 1e9 * delays[0], "delay_b_ns": 1e9 * delays[1], "delay_ns": 1e9 * max(delays)}
+
+
+def offset_figures(table, vdd):
+    """Ramp against the reference at the first trip in each chop state, and their mean."""
+    time = waves.column(table, "time")
+    difference = waves.column(table, "v(ramp)") - waves.column(table, "v(ref)")
+    trips = chop_trips(time, waves.column(table, "v(trip)"), waves.column(table, "v(osc)"),
+                       waves.column(table, "v(chop)"), vdd)
+    offsets = [1e3 * float(np.interp(moment, time, difference)) for moment in trips]
+    return {"offset_a_mv": offsets[0], "offset_b_mv": offsets[1], "offset_mv": float(np.mean(offsets))}
 
 
 def oscillator_figures(table, vdd):

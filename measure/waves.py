@@ -42,22 +42,33 @@ def column(table, name):
     return table[name]
 
 
-def crossing(time, value, level, edge="rise", number=1, after=None):
-    """Time of the number-th crossing of level in the given direction, by linear interpolation."""
+def _hits(value, level, edge):
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be rise or fall, not {edge}")
     above = value > level
     if edge == "rise":
-        hits = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+        return np.nonzero(~above[:-1] & above[1:])[0]
+    return np.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def _interpolate(time, value, level, hits):
+    t0, t1, v0, v1 = time[hits], time[hits + 1], value[hits], value[hits + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossing(time, value, level, edge="rise", number=1, after=None):
+    """Time of the number-th crossing of level in the given direction, by linear interpolation."""
+    hits = _hits(value, level, edge)
     if after is not None:
         hits = hits[time[hits + 1] > after]
     if len(hits) < number:
         raise MeasureError(f"{edge} crossing {number} of {level} not found")
-    index = hits[number - 1]
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return float(_interpolate(time, value, level, hits[number - 1]))
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times of every crossing of level in the given direction, by linear interpolation."""
+    return _interpolate(time, value, level, _hits(value, level, edge))
 
 
 def mean_between(time, value, start, stop):

@@ -19,28 +19,6 @@ def sawtooth(period=100e-9, dead=3e-9, delay=1e-9, cycles=14):
     return time, ramp, trip
 
 
-def test_comparator_delay():
-    time, ramp, trip = sawtooth(delay=1.3e-9)
-    result = oscillator.comparator_figures({"time": time, "v(ramp)": ramp, "v(trip)": trip}, VDD)
-    assert result["delay_ns"] == pytest.approx(1.3, abs=0.05)
-
-
-def test_comparator_takes_the_larger_delay():
-    time, ramp, trip = sawtooth(delay=1.0e-9)
-    later = np.roll(trip, int(0.5e-9 / 0.05e-9))
-    second_start = np.argmax(time > 150e-9)
-    trip[second_start:] = later[second_start:]
-    result = oscillator.comparator_figures({"time": time, "v(ramp)": ramp, "v(trip)": trip}, VDD)
-    assert result["first_ns"] == pytest.approx(1.0, abs=0.05)
-    assert result["delay_ns"] == pytest.approx(1.5, abs=0.05)
-
-
-def test_comparator_without_trip():
-    time, ramp, trip = sawtooth()
-    with pytest.raises(waves.MeasureError):
-        oscillator.comparator_figures({"time": time, "v(ramp)": ramp, "v(trip)": 0 * trip}, VDD)
-
-
 def oscillator_table(period, dead):
     time, ramp, trip = sawtooth(period=period, dead=dead)
     return {"time": time, "v(ramp)": ramp, "v(osc)": trip,
@@ -62,17 +40,6 @@ def test_oscillator_stopped():
     table["v(osc)"] = np.zeros_like(table["time"])
     with pytest.raises(waves.MeasureError):
         oscillator.oscillator_figures(table, VDD)
-
-
-def test_comparator_takes_the_larger_delay_when_it_comes_first():
-    time, ramp, trip = sawtooth(delay=1.5e-9)
-    earlier = np.roll(trip, -int(0.5e-9 / 0.05e-9))
-    second_start = np.argmax(time > 150e-9)
-    trip[second_start:] = earlier[second_start:]
-    result = oscillator.comparator_figures({"time": time, "v(ramp)": ramp, "v(trip)": trip}, VDD)
-    assert result["first_ns"] == pytest.approx(1.5, abs=0.05)
-    assert result["second_ns"] == pytest.approx(1.0, abs=0.05)
-    assert result["delay_ns"] == pytest.approx(1.5, abs=0.05)
 
 
 def held_then_released(period, dead, delay, threshold, release=20e-9):
@@ -116,3 +83,95 @@ def test_ramp_timing_without_osc_or_ramp():
         oscillator.ramp_timing(flat, VDD)
     with pytest.raises(waves.MeasureError):
         oscillator.ramp_timing({k: v for k, v in table.items() if k != "ichg"}, VDD)
+
+
+def chopped(slope, offsets, delays, ref=0.4, dead=2.5e-9, chop_lag=0.4e-9, chop_start=0.0, step=0.05e-9,
+            cycles=3):
+    """A ramp from 0 at slope (V/s) that trips at ref plus the offset of its chop state, delay later,
+    with osc high through each discharge and chop toggled chop_lag after each osc edge."""
+    starts, trips = [], []
+    start = 10e-9
+    for cycle in range(cycles):
+        state = cycle % 2
+        starts.append(start)
+        trips.append(start + (ref + offsets[state]) / slope + delays[state])
+        start = trips[-1] + dead
+    time = np.arange(0, start + 50e-9, step)
+    ramp = np.zeros_like(time)
+    trip = np.zeros_like(time)
+    osc = np.zeros_like(time)
+    chop = np.full_like(time, chop_start)
+    for begin, moment in zip(starts, trips):
+        charging = (time >= begin) & (time < moment + 0.3e-9)
+        ramp[charging] = slope * (time[charging] - begin)
+        trip[(time >= moment) & (time < moment + 1e-9)] = VDD
+        osc[(time >= moment + 0.2e-9) & (time < moment + dead)] = VDD
+        toggled = time >= moment + 0.2e-9 + chop_lag
+        chop[toggled] = VDD - chop[toggled]
+    return {"time": time, "v(ramp)": ramp, "v(ref)": np.full_like(time, ref), "v(trip)": trip, "v(osc)": osc,
+            "v(chop)": chop}
+
+
+SLOW_SLOPE = 0.5e-6 / 2.36e-12
+FAST_SLOPE = 10e-6 / 2.36e-12
+
+
+@pytest.mark.parametrize("delays", [(1.0e-9, 1.5e-9), (1.5e-9, 1.0e-9)])
+def test_comparator_delay_takes_the_worse_state_in_either_order(delays):
+    result = oscillator.comparator_figures(chopped(FAST_SLOPE, (0.0, 0.0), delays), VDD)
+    assert result["delay_a_ns"] == pytest.approx(1e9 * delays[0], abs=0.05)
+    assert result["delay_b_ns"] == pytest.approx(1e9 * delays[1], abs=0.05)
+    assert result["delay_ns"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_comparator_without_trip():
+    table = chopped(FAST_SLOPE, (0.0, 0.0), (1e-9, 1e-9))
+    table["v(trip)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        oscillator.comparator_figures(table, VDD)
+
+
+@pytest.mark.parametrize("offsets", [(0.006, -0.004), (-0.004, 0.006)])
+def test_offset_in_both_states_and_their_mean(offsets):
+    result = oscillator.offset_figures(chopped(SLOW_SLOPE, offsets, (0.0, 0.0), ref=0.39), VDD)
+    assert result["offset_a_mv"] == pytest.approx(1e3 * offsets[0], abs=0.05)
+    assert result["offset_b_mv"] == pytest.approx(1e3 * offsets[1], abs=0.05)
+    assert result["offset_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_offset_refuses_a_chop_that_never_switches():
+    table = chopped(SLOW_SLOPE, (0.006, -0.004), (0.0, 0.0))
+    table["v(chop)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError, match="low at the second trip"):
+        oscillator.offset_figures(table, VDD)
+
+
+def test_offset_refuses_a_chop_high_at_the_first_trip():
+    with pytest.raises(waves.MeasureError, match="high at the first trip"):
+        oscillator.offset_figures(chopped(SLOW_SLOPE, (0.006, -0.004), (0.0, 0.0), chop_start=VDD), VDD)
+
+
+def test_offset_refuses_a_chop_edge_after_the_discharge():
+    with pytest.raises(waves.MeasureError, match="outside the discharge"):
+        oscillator.offset_figures(chopped(SLOW_SLOPE, (0.006, -0.004), (0.0, 0.0), chop_lag=3e-9), VDD)
+
+
+def test_offset_refuses_a_chop_that_switches_twice():
+    table = chopped(SLOW_SLOPE, (0.006, -0.004), (0.0, 0.0))
+    time = table["time"]
+    glitch = (time > 3.0e-6) & (time < 3.1e-6)
+    table["v(chop)"][glitch] = 0.0
+    with pytest.raises(waves.MeasureError):
+        oscillator.offset_figures(table, VDD)
+
+
+def test_offset_without_chop_column():
+    table = chopped(SLOW_SLOPE, (0.006, -0.004), (0.0, 0.0))
+    del table["v(chop)"]
+    with pytest.raises(waves.MeasureError, match="no column"):
+        oscillator.offset_figures(table, VDD)
+
+
+def test_chop_edges_in_discharge_counts_every_edge():
+    table = chopped(FAST_SLOPE, (0.0, 0.0), (1e-9, 1e-9), cycles=5)
+    assert oscillator.chop_edges_in_discharge(table["time"], table["v(chop)"], table["v(osc)"], VDD) == 5

@@ -53,6 +53,16 @@ def test_crossing_absent():
         waves.crossing(time, time, 0.5, "sideways")
 
 
+def test_crossings_every_edge():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * math.pi * time / 2)
+    assert waves.crossings(time, value, 0.5, "rise") == pytest.approx([1 / 6, 2 + 1 / 6], abs=1e-3)
+    assert waves.crossings(time, value, 0.5, "fall") == pytest.approx([5 / 6, 2 + 5 / 6], abs=1e-3)
+    assert len(waves.crossings(time, value, 2.0)) == 0
+    with pytest.raises(waves.MeasureError):
+        waves.crossings(time, value, 0.5, "both")
+
+
 def test_mean_between_catches_short_pulses():
     time = np.array([0, 1.0, 1.0 + 1e-6, 1.0 + 2e-6, 3.0])
     value = np.array([0, 0, 1e6, 0, 0])
