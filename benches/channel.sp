@@ -21,11 +21,11 @@ set num_threads=1
 * Keep the truncation tolerance that XSPICE would cut to 1, which takes three times the steps.
 set xtrtol=7
 save i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run)
++ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run) v(osc_clk)
 tran 5n 64u
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run)
++ v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run) v(osc_clk)
 .endc
 .end

@@ -7,6 +7,7 @@ RELEASE_S = 2e-6
 TRIM_BITS = 6
 SETTLED_S = 3e-6
 AVERAGE_S = 0.5e-6
+IDLE_S = 2e-6
 NOMINAL_UA = 10.0
 
 
@@ -30,6 +31,10 @@ def figures(table, vdd, mim_scale):
     if reset_code != 0b100000:
         raise waves.MeasureError(f"trim is {reset_code:06b} in reset, not 100000: the logic did not run")
     done = waves.crossing(time, waves.column(table, "v(done)"), vdd / 2, "rise")
+    idle_start = time[-1] - IDLE_S
+    if idle_start <= done:
+        raise waves.MeasureError(f"the idle window starts at {1e6 * idle_start:.2f} us, before done "
+                                 f"({1e6 * done:.2f} us)")
     if done + SETTLED_S + AVERAGE_S > time[-1]:
         raise waves.MeasureError("the record ends too soon after done")
 
@@ -59,6 +64,7 @@ def figures(table, vdd, mim_scale):
         "iosc_drain_mv": 1e3 * dosc,
         "drain_difference_mv": 1e3 * (dosc - isplit),
         "out_dump_full_mv": 1e3 * waves.mean_between(time, out_dump, time[-1] - AVERAGE_S, time[-1]),
+        "idle_ua": waves.mean_between(time, supply_ua, idle_start, time[-1]),
         "timepoints": timepoints(time),
     }
 

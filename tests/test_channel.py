@@ -46,6 +46,7 @@ def test_known_answer():
     assert result["trim_code"] == 0b011010
     assert result["drain_difference_mv"] == pytest.approx(20.0)
     assert result["out_dump_full_mv"] == pytest.approx(1.0)
+    assert result["idle_ua"] == pytest.approx(60.0)
 
 
 def test_capacitor_corner_moves_target():
@@ -90,3 +91,18 @@ def test_timepoints_refuse_a_garbled_time_axis():
         channel.timepoints(np.array([0.0, 2e-9, 1e-9]))
     with pytest.raises(waves.MeasureError):
         channel.timepoints(np.array([0.0]))
+
+
+def test_idle_current_reads_the_last_two_microseconds():
+    table = record()
+    time = table["time"]
+    table["i(vdd)"] = np.where(time < 62e-6, -100e-6, -30e-6)
+    table["i(vdd)"][time > 63e-6] = -50e-6
+    assert channel.figures(table, VDD, 1.0)["idle_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_idle_window_must_follow_done():
+    table = record()
+    table["v(done)"] = square(table["time"], [(62.5e-6, 1)])
+    with pytest.raises(waves.MeasureError, match="before done"):
+        channel.figures(table, VDD, 1.0)
