@@ -37,6 +37,8 @@ FIGURES = {
     "oscillator": lambda folder: oscillator.chopped_figures(
         [table(folder, f"oscillator_{state}") for state in oscillator.CHOP_STATES],
         report.environment_float("SIGNOFF_VDD")),
+    "offset": lambda folder: oscillator.offset_figures(
+        table(folder, "offset"), report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),
