@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import buffer, channel, noise, oscillator, report, splitter, startup, trim, waves  # noqa: E402
+from measure import buffer, channel, noise, oscillator, report, splitter, startup, stress, trim, waves  # noqa: E402
 from model import trim_law  # noqa: E402
 
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
@@ -38,6 +38,7 @@ FIGURES = {
         table(folder, "oscillator"), report.environment_float("SIGNOFF_VDD")),
     "offset": lambda folder: oscillator.offset_figures(
         table(folder, "offset"), report.environment_float("SIGNOFF_VDD")),
+    "stress": lambda folder: stress.figures(table(folder, "stress"), report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),

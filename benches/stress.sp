@@ -5,6 +5,14 @@ Vdd vdd 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vramp vdd_ramp 0 {vdd}
 
+* Shunt every node with 0.1 fF and limit the step to 1 ns
+* At nominal devices, the run stopped with 'timestep too small' at a trip at every corner at the
+* kit's default tolerances, at three of five with reltol=1e-4, at typical and slow_cold with the
+* 1 ns limit alone, and at typical with the shunt and reltol=1e-4. With both the shunt and the limit,
+* typical, slow_cold and fast_hot ran through, and 18 of 20 mismatch runs (4 samples at each corner):
+* typical sample 1 stopped at 6.04 us and slow_cold sample 2 at 8.87 us.
+.options cshunt=1e-16
+
 * Hold the master at the reset code 100000
 Xtrim0 trim0 0 vdd 0 sg13g2_buf_1
 Xtrim1 trim1 0 vdd 0 sg13g2_buf_1
@@ -13,7 +21,7 @@ Xtrim3 trim3 0 vdd 0 sg13g2_buf_1
 Xtrim4 trim4 0 vdd 0 sg13g2_buf_1
 Xtrim5 trim5 vdd vdd 0 sg13g2_buf_1
 
-* Raise run at 0.5 us, lower it at 17.5 us and disable the oscillator at 18 us
+* Raise run at 0.5 us, lower it at 17.5 us and disable the oscillator at 18 us, 2 us before the end
 Vrun run_source 0 pwl(0 0 0.5u 0 0.5001u {vdd} 17.5u {vdd} 17.5001u 0)
 Ven enable_source 0 pwl(0 {vdd} 18u {vdd} 18.0001u 0)
 Xrun run run_source vdd 0 sg13g2_buf_1
@@ -31,13 +39,13 @@ Vref ref_source 0 0.4
 Rref ref_source ref 10k
 Cref ref 0 1p
 
-* Toggle chop at every 16th osc edge, as the logic does once a window, through its bridges
+* Toggle chop at every 8th osc rise, through four toggle flip-flops and the channel's bridges
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=200p fall_delay=200p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model divider d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model divider d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
 Aosc [osc_clk] [dosc] to_logic
 Ahigh dhigh logic_high
-.model logic_high d_pullup
+.model logic_high d_pullup(load=0)
 Adivide1 dhigh dosc NULL NULL dq1 dq1_n divider
 Adivide2 dhigh dq1 NULL NULL dq2 dq2_n divider
 Adivide3 dhigh dq2 NULL NULL dq3 dq3_n divider
@@ -52,11 +60,13 @@ Xoscout osc_clk osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+
+* Keep the truncation tolerance that XSPICE would cut to 1
 set xtrtol=7
-save v(osc) v(chop) i(vcomp) i(vramp)
-tran 20n 20u
+save v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)
+tran 20n 20u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(osc) v(chop) i(vcomp) i(vramp)
+wrdata stress.txt v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)
 .endc
 .end
