@@ -5,13 +5,10 @@ Vdd vdd 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vramp vdd_ramp 0 {vdd}
 
-* Shunt every node with 0.1 fF and limit the step to 1 ns
-* At nominal devices, the run stopped with 'timestep too small' at a trip at every corner at the
-* kit's default tolerances, at three of five with reltol=1e-4, at typical and slow_cold with the
-* 1 ns limit alone, and at typical with the shunt and reltol=1e-4. With both the shunt and the limit,
-* typical, slow_cold and fast_hot ran through, and 18 of 20 mismatch runs (4 samples at each corner):
-* typical sample 1 stopped at 6.04 us and slow_cold sample 2 at 8.87 us.
-.options cshunt=1e-16
+* Run at the channel decks' tolerances
+* The bench shows in minutes whether the ramp and comparator still take the channel's tolerance
+* without stopping at a trip.
+.options reltol=1e-4 chgtol=3e-15
 
 * Hold the master at the reset code 100000
 Xtrim0 trim0 0 vdd 0 sg13g2_buf_1
@@ -64,7 +61,7 @@ set num_threads=1
 * Keep the truncation tolerance that XSPICE would cut to 1
 set xtrtol=7
 save v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)
-tran 20n 20u 0 1n
+tran 5n 20u
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)

@@ -43,10 +43,10 @@ xmn_cross_minus load_minus load_plus vss vss sg13_lv_nmos w=0.15u l=0.25u ; matc
 * Copies and the PMOS mirror, chopped as pairs
 * In either state the side that carries the ramp feeds the mirror's diode, so the summing node and
 * the stages after it always switch the same way.
-xmn_copy_plus side_plus load_plus vss vss sg13_lv_nmos w=0.8u l=0.25u ; 0.8 of the diode current
-xmn_copy_minus side_minus load_minus vss vss sg13_lv_nmos w=0.8u l=0.25u ; matched to xmn_copy_plus
-xmp_mirror_plus side_plus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; gm/ID 12 at 3.5 uA
-xmp_mirror_minus side_minus mirror vdd vdd sg13_lv_pmos w=1u l=0.25u ; matched to xmp_mirror_plus
+xmn_copy_plus side_plus load_plus vss vss sg13_lv_nmos w=1.6u l=0.5u ; 0.8 of the diode current
+xmn_copy_minus side_minus load_minus vss vss sg13_lv_nmos w=1.6u l=0.5u ; matched to xmn_copy_plus
+xmp_mirror_plus side_plus mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ; gm/ID 12 at 3.5 uA
+xmp_mirror_minus side_minus mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ; matched to xmp_mirror_plus
 
 * Mirror switches, transmission gates for the 0.5 to 0.7 V levels at slow_cold
 xmn_diode_plus side_plus chop_n mirror vss sg13_lv_nmos w=0.3u l=0.13u ; gate line only, no DC current, small for the summing node's load
