@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck, DR36 and DR37 from the model's mismatch bench, and DR38 from its drift bench. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck, DR36 and DR37 from the model's mismatch bench, and DR38 from its drift bench. R8 to R13 came from a later reading of the whole design and from runs on a clean clone: the offset bench, model_mc, the settle bench, twelve channel samples at typical and short decks of the ramp and comparator. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
 
 Unless a status says otherwise, its figures come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone, which ran `signoff run signoff/temtrim.toml` on the schematic of every block but the splitter, which is simulated from its extracted layout, and `signoff run signoff/splitter.toml` on the drawn splitter alone. Figures are with nominal devices unless a status names mismatch samples. Figures that name scratch runs were read once from decks that were not kept.
 
@@ -245,6 +245,42 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - None in the circuit: the specification quotes the current after calibration at each corner. The datasheet gives the drift and tells the user to pulse rst_n after the temperature has moved.
      - model_drift bench (model/drift.py): the model's code from the trim and oscillator runs at 27 C, then the trim sweep at 0 and 70 C
      - Stated in the datasheet (signoff sim of model_drift at five corners, 2026-12-24; schematic).
+   * - R8
+     - After done, osc_en cut only the comparator's bias current. The transimpedance stage and gain inverters self-biased at their switching point and oscillated at about 210 MHz: 12.9 uA average at typical with 89 uA peaks (ramp and comparator alone, bias cut), 33.8 uA with 147 uA peaks at fast_hot, and in the channel at typical about 56,000 of 134,000 timepoints after done.
+     - risks
+     - osc_en powers every stage down: the bias gate line is pulled to vdd, the transimpedance stage loses its supply through a header and its input is held low, and out is held low, so every node sits at a rail.
+     - stress bench (ramp and comparator fed by the master, osc_en falling at 18 us), own row comparator_idle at 0.5 uA at every corner with four mismatch samples; the channel prints idle_ua and timepoints
+     - STATUS_R8
+   * - R9
+     - The comparator's offset, 35.5 mV at 3 sigma at fast_hot (8.9 % of the 0.4 V reference), set the calibrated error: the model's 3-sigma band at typical was -9.56 to +6.72 %, and twelve channel samples at typical spread -5.04 to +7.67 %.
+     - blocks
+     - Chopping: chop swaps the input pair's gates, and the copies and PMOS mirror as pairs, so the side carrying the ramp always feeds the mirror's diode. The logic holds chop low for the first 8 clk cycles of each window and switches it at the first osc edge after that, so the two halves see opposite offsets. out is blanked for about 3 ns after each chop edge, while the loads swap. The model's oscillator takes one offset for each state.
+     - offset bench (both states in one transient, own row comparator_offset on their mean), comparator bench (delay in both states), logic bench (chop against every window), model_mc (own row model_calibrated_error), planted fault chop_stuck
+     - STATUS_R9
+   * - R10
+     - One rst_n resets the calibration, the shift register and the code latch, so a recalibration throws every bias to full scale until the word is shifted in again.
+     - risks
+     - Not built yet: a calibration start separate from the power-on reset.
+     - logic bench cases, planned
+     - Open, in signoff/pending (r10_cal_start).
+   * - R11
+     - The master_startup row judges only the first crossing of 5 uA, at code 100000 only.
+     - risks
+     - Not built yet: judge the final current against the trim sweep's and the kick device's current after start-up, at codes 000000 and 100000.
+     - startup bench own rows, planned
+     - Open, in signoff/pending (r11_startup_rows).
+   * - R12
+     - The settle bench's upward step overshoots 55 % and rings for about 1 us, and the downward step falls 94 % below its final value before it settles.
+     - risks
+     - Not built yet.
+     - settle bench own rows on both overshoots, planned
+     - Open, in signoff/pending (r12_settle_overshoot).
+   * - R13
+     - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
+     - risks
+     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The bench bias and the flag are not built yet.
+     - model_mc; tests/test_model_mc.py
+     - STATUS_R13
 
 Changes to the plan
 -------------------

@@ -202,3 +202,23 @@ Channel stopped at one mismatch sample after the serial interface
 -----------------------------------------------------------------
 
 With the serial interface's pins driven from a kit buffer whose input was tied low, the channel at typical sample 4 stopped with 'timestep too small' at node vref at 14.2 us (clean-clone `.ci/run`, 2026-12-24), and a scratch rerun of the same deck stopped at the same time, so the stop is repeatable. A channel run at typical also took 140,358 timepoints against 140,337 before. With 10 pF on vref instead of 1 pF, fast_hot stopped at 13.0 us instead. With the buffer's input tied high, so that sclk and sdi are held high (no sclk edge comes after reset, and a shift would bring in ones), the bench's analog part is the one that ran all 18 channel runs before: typical took 140,337 timepoints with code 41 and 10.092 uA, and typical samples 1 and 4, fast_hot, slow_cold, fast_highres_cold and slow_lowres_hot sample 1 ran through (scratch runs of the sign-off's decks, 2026-12-24). The other channel runs were left to the next sign-off run.
+
+Comparator oscillating after done
+---------------------------------
+
+After done, osc_en cut only the comparator's bias current. The transimpedance stage and the gain inverters stayed on vdd with their inputs open, biased themselves at their switching point, and the chain oscillated: in a deck of the ramp and comparator alone at typical, gain_third swung rail to rail with a period of 4.75 ns and the comparator drew 12.9 uA on average with 89 uA peaks, and at fast_hot 33.8 uA with 147 uA peaks. In the channel the spikes landed on the supply, and the last 5 us of a run, after done, took about 56,000 of its 134,000 timepoints. osc_en now powers every stage down: the bias gate line is pulled to vdd, the transimpedance stage loses its supply through a header, the summing node is held low, and the output is held low through the hold gate, so every node sits at a rail. On the stress deck, the comparator's and ramp's supply after osc_en falls is 0.004 to 0.088 uA over the five corners and four mismatch samples each, averaged over the last microsecond (scratch stress runs with an ideal charging current, 2026-12-25); the stress bench prints it as idle_ua.
+
+Stops at the trips traced to a poisoned Newton iterate
+-------------------------------------------------------
+
+With ngspice's debug output on, every stop with 'timestep too small' in the stress deck at the default tolerances began with a node voltage that was not a number ('node run is nan'), after which every retry at a smaller step started from the same iterate. The MOS models are compiled Verilog-A without voltage limiting, and ngspice restarts a rejected step from the last iterate rather than from the last accepted point, so one iterate that drives a device into overflow ends the run. The node that ngspice names is then only the first node it checks. A behavioural comparator with the ramp cell's transistor logic stopped in 19 of 20 runs, and with the ramp cell's logic made behavioural and only its switch left as a transistor none of 6 stopped, so the stops come from fast logic transitions as such, not from one stage. Capacitance of 10 fF on every logic node of the ramp cell, wider delay inverters, a single-finger discharge switch, an ideal timing capacitor and removing the dummy switch did not help. Tighter tolerances keep the steps short enough: see the channel tolerance below.
+
+First chopped comparators
+-------------------------
+
+Chopping with the output polarity swapped after the gain inverters let the transimpedance stage switch in the opposite direction in one state, and that state stopped far more often: 8 of 20 stress runs at reltol=1e-4 with a bleed on the loads, against 0 of 20 for the unchopped comparator with power-down alone. With the copies and the PMOS mirror swapped as pairs by transmission gates, so that the side carrying the ramp always feeds the mirror's diode, every stage switches the same way in both states, and 0 of 20 runs stopped at reltol=1e-4. Each chop edge then still passes the summing node through the opposite polarity while the loads swap: with a blanking delay of two slow inverters (about 1.5 ns) a second discharge fired 1.7 to 3.4 ns after the chop edge in every run, which would add a count; with four inverters (about 3 ns) no run showed it. The transmission gates first slowed the comparator to 2.5 ns at slow_lowres_hot; smaller switches and a NOR2 output after a hold gate brought it to 1.81 ns at fast_hot (comparator bench, chop low, 2026-12-25).
+
+Channel tolerance with the chopped comparator
+---------------------------------------------
+
+On the stress deck with the final comparator (20 us, five corners, four mismatch samples each), reltol=1e-4 alone stopped 2 of 20 runs, reltol=2e-4 stopped 8 of 20 with an earlier version, and reltol=1e-4 with chgtol=3e-15 stopped none, at 213 timepoints a trip against 152 (scratch runs, 2026-12-25). The channel decks take reltol=1e-4 and chgtol=3e-15.
