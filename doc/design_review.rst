@@ -250,13 +250,13 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - osc_en powers every stage down: the bias gate line is pulled to vdd, the transimpedance stage loses its supply through a header and its input is held low, and out is held low, so every node sits at a rail.
      - stress bench (ramp and comparator fed by the master, osc_en falling at 18 us), own row comparator_idle at 0.5 uA at every corner with four mismatch samples; the channel prints idle_ua and timepoints
-     - STATUS_R8
+     - Fixed: the comparator's and ramp's supply after power-down is 0.034 uA at typical on the stress bench (signoff sim, nominal devices) and 0.004 to 0.088 uA over the five corners with four mismatch samples each (scratch stress runs with an ideal charging current, 2026-12-25). In the channel the whole supply over the last 2 us after done is 81.3 to 82.7 uA at typical with four samples, the master, splitter and buffer still biasing, and the run took 109,170 timepoints against about 134,000 (signoff sim of the channel at typical, 2026-12-25).
    * - R9
      - The comparator's offset, 35.5 mV at 3 sigma at fast_hot (8.9 % of the 0.4 V reference), set the calibrated error: the model's 3-sigma band at typical was -9.56 to +6.72 %, and twelve channel samples at typical spread -5.04 to +7.67 %.
      - blocks
      - Chopping: chop swaps the input pair's gates, and the copies and PMOS mirror as pairs, so the side carrying the ramp always feeds the mirror's diode. The logic holds chop low for the first 8 clk cycles of each window and switches it at the first osc edge after that, so the two halves see opposite offsets. out is blanked for about 3 ns after each chop edge, while the loads swap. The model's oscillator takes one offset for each state.
      - offset bench (both states in one transient, own row comparator_offset on their mean), comparator bench (delay in both states), logic bench (chop against every window), model_mc (own row model_calibrated_error), planted fault chop_stuck
-     - STATUS_R9
+     - Fixed on the schematic: the mean offset of the two states is 3.65 mV at 3 sigma of 30 samples at typical and -3.80 mV at slow_cold, and 3.34 mV at fast_hot once the copies and mirror were lengthened to 0.5 um (6.60 mV before); each state alone has about 9 mV sigma (signoff sim of the offset bench, 2026-12-25). The delay is 1.94 ns at worst (fast_hot, both states). The sign-off run's figures for model_calibrated_error are in the README.
    * - R10
      - One rst_n resets the calibration, the shift register and the code latch, so a recalibration throws every bias to full scale until the word is shifted in again.
      - risks
@@ -280,7 +280,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The bench bias and the flag are not built yet.
      - model_mc; tests/test_model_mc.py
-     - STATUS_R13
+     - Model part fixed; the bench bias and the flag are open in signoff/pending (r13_bench_bias).
 
 Changes to the plan
 -------------------

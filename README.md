@@ -15,7 +15,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench is not built yet, and the model's Monte Carlo puts the calibrated error at 3 sigma outside ±8 %. The user guide is doc/datasheet.rst.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench is not built yet, and a channel run still takes several times the timepoints budgeted. The user guide is doc/datasheet.rst.
 
 ## Using it
 
@@ -39,8 +39,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 | temtrim_master | vdd vss trim0..trim5 osc_en isplit iosc ibias_n ibias_p icomp vgate | NMOS beta multiplier with K = 8 in weak inversion, cascoded so that both core devices see the same drain voltage. Binary rppd trim in the source of the wide device, each segment shorted by 2^(5-k) copies of one switch. Sources 10 uA into isplit and iosc (through a replica of one splitter unit), 5 uA into ibias_n, sinks 5 uA from ibias_p and 10 uA from icomp. |
 | temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
 | temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode whose mirrors return 8 (n) or 4 (p) times that current to the line, a tail that follows the loop's output current, and a slew boost on PMOS gates. Force and sense are separate ports so that each loop can be opened. |
-| temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
-| temtrim_comparator | vdd vss inp inn out icomp | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. Its output is held low when icomp is cut. |
+| temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim charged on the ramp node itself, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
+| temtrim_comparator | vdd vss inp inn out icomp chop osc_en | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. chop swaps the input pair's gates and, with transmission gates, the copies and the PMOS mirror as pairs, so that the side carrying the ramp always feeds the mirror's diode and every stage switches the same way in both states. out is held low for about 3 ns after each chop edge while the loads swap. osc_en low powers every stage down with each node at a rail, and holds out low. |
 
 The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The logic (rtl/temtrim_logic.sv) joins the calibration (rtl/temtrim_cal.sv), the serial shift register (rtl/temtrim_serial.sv) and the code latch (rtl/temtrim_code_latch.sv). In the channel testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv), whose output vector leaves out the shift register's word (doc/failures.rst).
 
@@ -120,4 +120,4 @@ A channel run at typical takes 140,337 timepoints (printed as channel.timepoints
 
 Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/: known answers, worst cases in both orders, and garbled or missing inputs that must fail. The configuration signoff/temtrim.toml includes the specification's limits and adds the project's own rows from the design review (doc/design_review.rst); signoff/splitter.toml does the same for the drawn splitter. The planted faults are patches under tests/faults/ that signoff applies to a copy of the project. Design failures met on the way are in doc/failures.rst.
 
-The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's Monte Carlo (model_mc, model/mc.py) runs the trim sweep and the oscillator testbench at 9 and 11 uA on each mismatch sample's netlist, fits the model to them and prints the calibrated error; 30 samples at typical, slow_cold and fast_hot take about 27 CPU-minutes (17 s a sample). model_drift (model/drift.py) finds the model's code from the trim and oscillator runs at 27 C and reads the trim sweep at that code at 0 and 70 C. The noise bench (benches/noise.sp, measure/noise.py) calibrates the master, sets full scale and runs .noise on a user copy's current on vbn; its figures are an estimate, since ngspice's transient devices are silent. No row holds these two benches' figures; the datasheet quotes them with their runs. The model's agreement bench is not built yet; it stands in signoff/pending with the rows that are not met.
+The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's Monte Carlo (model_mc, model/mc.py) runs the trim sweep, the oscillator testbench at 9 and 11 uA in both chop states and the bias-gain deck (benches/bias_gain.sp) on each mismatch sample's netlist, fits the model with one comparator offset for each chop state, reads the copy match at the calibrated code and prints the error of the user copy on vbn; 30 samples at typical, slow_cold and fast_hot take about 58 CPU-minutes (39 s a sample). The stress bench (benches/stress.sp) runs the ramp and comparator fed by the master for 20 us with chop toggled every 16 osc edges, at the channel decks' tolerances, at every corner with four mismatch samples, and prints the trips, the timepoints and the comparator's and ramp's supply after osc_en falls. model_drift (model/drift.py) finds the model's code from the trim and oscillator runs at 27 C and reads the trim sweep at that code at 0 and 70 C. The noise bench (benches/noise.sp, measure/noise.py) calibrates the master, sets full scale and runs .noise on a user copy's current on vbn; its figures are an estimate, since ngspice's transient devices are silent. No row holds these two benches' figures; the datasheet quotes them with their runs. The model's agreement bench is not built yet; it stands in signoff/pending with the rows that are not met.
