@@ -256,7 +256,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Chopping: chop swaps the input pair's gates, and the copies and PMOS mirror as pairs, so the side carrying the ramp always feeds the mirror's diode. The logic holds chop low for the first 8 clk cycles of each window and switches it at the first osc edge after that, so the two halves see opposite offsets. out is blanked for about 3 ns after each chop edge, while the loads swap. The model's oscillator takes one offset for each state.
      - offset bench (both states in one transient, own row comparator_offset on their mean), comparator bench (delay in both states), logic bench (chop against every window), model_mc (own row model_calibrated_error), planted fault chop_stuck
-     - Fixed on the schematic: the mean offset of the two states is 3.65 mV at 3 sigma of 30 samples at typical and -3.80 mV at slow_cold, and 3.34 mV at fast_hot once the copies and mirror were lengthened to 0.5 um (6.60 mV before); each state alone has about 9 mV sigma (signoff sim of the offset bench, 2026-12-25). The delay is 1.94 ns at worst (fast_hot, both states). The sign-off run's figures for model_calibrated_error are in the README.
+     - Fixed on the schematic: with the copies and PMOS mirror at 0.25 um, the mean offset of the two states was 3.65 mV at 3 sigma of 30 samples at typical, -3.80 mV at slow_cold and 6.60 mV at fast_hot; at 0.5 um it is 3.34 mV at fast_hot; each state alone has about 9 mV sigma (signoff sim of the offset bench, 2026-12-25). The delay is 1.94 ns at worst (fast_hot, both states). The sign-off run's figures for model_calibrated_error are in the README.
    * - R10
      - One rst_n resets the calibration, the shift register and the code latch, so a recalibration throws every bias to full scale until the word is shifted in again.
      - risks
