@@ -72,26 +72,26 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - Value
      - Source and run
    * - Calibrated bias current, typical
-     - 10.09 uA (trim 41; 9.05 uA untrimmed)
-     - schematic, channel bench, sign-off run; 10.09 uA again in a signoff sim run with the serial interface
+     - 10.22 uA (trim 42; 9.05 uA untrimmed)
+     - schematic, channel bench, clean-clone run of 2026-12-25
    * - Calibrated current, every corner and 4 mismatch samples
-     - 9.50 to 10.35 uA; worst error +4.03 % at fast_hot
-     - schematic, channel bench, sign-off run
+     - 10.08 to 10.38 uA; worst error +5.92 % at fast_hot
+     - schematic, channel bench, clean-clone run of 2026-12-25
    * - Calibration time
      - 57.0 us
      - schematic, channel bench, sign-off run
    * - Supply current while calibrating at full scale
-     - 134.7 uA at typical, 151.8 uA at fast_highres_cold
-     - schematic, channel bench, sign-off run
+     - 150.1 uA at typical
+     - schematic, channel bench, clean-clone run of 2026-12-25
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
    * - Oscillator period at 10 uA
-     - 89.7 to 111.2 ns; comparator delay 1.41 ns at most
-     - schematic, oscillator and comparator benches, signoff sim at five corners, 2026-12-24 (testbench mirror with 2 pF on its gate)
+     - 91.1 to 112.4 ns (mean of the two chop states); comparator delay 1.94 ns at most (fast_hot)
+     - schematic, oscillator and comparator benches, clean-clone run of 2026-12-25
    * - Comparator offset, 3 sigma of 30 samples
-     - 35.5 mV at fast_hot (limit 6 mV: not met)
-     - schematic, offset bench, sign-off run
+     - -5.27 mV at slow_cold (mean of the two chop states; each state alone about 9 mV sigma)
+     - schematic, offset bench, clean-clone run of 2026-12-25
    * - Tap errors, 3 sigma of 30 samples
      - 5.32 % at worst (tap 4, fast_hot)
      - extracted splitter, taps bench, sign-off run
@@ -102,8 +102,8 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - 2.24 us up, 2.36 us down (slow_lowres_hot)
      - extracted splitter, settle bench, sign-off run
    * - Calibrated error, 3 sigma of 30 samples
-     - -9.56 % at typical (mean -1.42 %, sigma 2.71 %), -9.56 % at slow_cold, -8.48 % at fast_hot (limit ±8 %: not met)
-     - model fed with each sample's schematic trim sweep and oscillator runs, model_mc bench, signoff sim, 2026-12-24
+     - +6.53 % at fast_hot, -2.23 % at the other end of the three corners
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of 2026-12-25
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
      - 1.59 to 1.86 nA rms, 166 to 173 ppm of the copy's current (1.69 nA at typical); 178 to 208 pA per root hertz at 10 Hz, 18.6 to 21.5 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-24
@@ -114,7 +114,7 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - setup slack 29.30 ns (slow) and 29.70 ns (fast), hold slack 0.436 ns (slow) and 0.184 ns (fast), 0 route violations
      - routed logic, flow bench (signoff sim)
 
-The calibrated error at 3 sigma comes from the model, not from channel runs: each mismatch sample's trim sweep and oscillator (at 9 and 11 uA) are simulated, and the model replays the search on them. The copies and the buffer mirror do not enter it. By the offset bench's 3-sigma figure (35.5 mV at fast_hot, 8.9 % of the 0.4 V reference), the comparator's offset would account for most of it; the split between the blocks was not run. At slow_cold 2 of the 30 samples ended at trim 63, and at fast_hot 1 ended at trim 0.
+The calibrated error at 3 sigma comes from the model, not from channel runs: each mismatch sample's trim sweep, oscillator (at 9 and 11 uA, in both chop states) and bias gain (splitter, buffer mirror and user copy at full scale) are simulated, and the model replays the search on them. The comparator is chopped: its offset enters the two halves of each window with opposite signs, so what remains of it is the mean of the two states' offsets. After done, osc_en powers the comparator down; its and the ramp's supply is then 0.034 uA at typical (stress bench, signoff sim, 2026-12-25).
 
 The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Pulse rst_n to calibrate again after the temperature has moved; the bias steps while the trim searches (57.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; the kit's rppd resistor does make noise in .noise (a scratch run of one rppd of 5.2 kOhm at 10 uA gave 9.30 nV per root hertz at 1 MHz against 9.28 for its 4kTR, and flicker noise below), but the master resistors' share of the bias noise was not split out.
 

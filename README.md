@@ -58,21 +58,21 @@ vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-24 on commit 7f56594: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, except the rows of the comparator, oscillator, channel and model_mc and the project's rows on the channel's timepoints and the stress bench, which come from the run of 2026-12-25 on commit 16108fc (clean clone, empty HOME, 8 cores; it ended SIGNOFF FAIL on the stress bench's stopped run, see Simulation cost): one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
-| channel_typical | 9.2 to 10.8 uA | 10.09 uA at typical (code 41; 9.05 uA untrimmed) | met |
-| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 9.50 uA at typical sample 1; 9.50 to 10.35 uA over the 12 runs | met |
-| master_every_corner | -8 to 8 % | +4.03 % at fast_hot (least -0.02 % at slow_cold) | met |
+| channel_typical | 9.2 to 10.8 uA | 10.22 uA at typical (code 42; 9.05 uA untrimmed) | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.38 uA at slow_lowres_hot sample 4; 10.08 to 10.38 uA over the 12 runs | met |
+| master_every_corner | -8 to 8 % | +5.92 % at fast_hot (least +1.73 %) | met |
 | calibration_done | 60 us | 57.0 us at every corner and sample | met |
-| supply_current | 180 uA | 134.7 uA at typical (151.8 uA at fast_highres_cold, printed) | met |
+| supply_current | 180 uA | 150.1 uA at typical | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
 | trim_span_high | at least 11.2 uA | 11.37 uA at slow_cold | met |
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
 | master_startup | 15 us | 8.54 us at slow_cold | met |
-| comparator_delay | 2 ns | 1.41 ns at fast_hot | met |
-| oscillator_period | 80 to 120 ns | 89.7 ns at fast_hot, 111.2 ns at slow_cold | met |
+| comparator_delay | 2 ns | 1.94 ns at fast_hot (the worse chop state; both states equal at nominal devices) | met |
+| oscillator_period | 80 to 120 ns | 91.1 ns at fast_hot, 112.4 ns at slow_cold (mean of the two chop states) | met |
 | pm_n_full | 55 deg | 96.8 deg at fast_hot | met |
 | pm_n_sixteenth | 55 deg | 73.6 deg at fast_hot | met |
 | pm_p_full | 55 deg | 56.8 deg at slow_cold | met |
@@ -94,7 +94,7 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594: on
 | dump_level_full (own) | 10 mV | 7.26 mV at slow_cold | met |
 | copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
 | copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
-| comparator_offset (own, 3 sigma of 30 samples) | 6 mV | 35.5 mV at fast_hot | open |
+| comparator_offset (own, 3 sigma of 30 samples, mean of the chop states) | 6 mV | -5.27 mV at slow_cold, 3.34 mV at fast_hot; each state alone about 9 mV sigma | met |
 | logic_bench | 0 failures | 0 of 108 checks | met |
 | logic_reset | 0 unknown outputs | 0 | met |
 | flow_setup_slow, flow_setup_fast | 0 ns | 29.30 ns, 29.70 ns (routed logic) | met |
@@ -102,9 +102,12 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594: on
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
 | model_agreement | -2 to 2 % | not built | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | -9.56 % at typical (model fed with each sample's schematic trim and oscillator runs) | open |
+| channel_timepoints (own) | 120,000 | 109,380 at typical | met |
+| comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
+| stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +6.53 % at fast_hot (least -2.23 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.34 ns at typical and 1.78 to 3.36 ns over the corners. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.84 ns at typical (signoff sim of the oscillator bench, 2026-12-25), just over the plan's 2.8 ns; the blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
 ## The drawn splitter
 
@@ -112,9 +115,19 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 7f56594 (clean clone, 8 cores, 2026-12-24) took 83.1 minutes and 554.9 CPU-minutes (33,115 s user and 179 s system, /usr/bin/time), against the 200 CPU-minutes budgeted. Earlier runs took 431.6 and 468.6 CPU-minutes, before the model_mc, model_trim, logic and flow benches came in. On a 2-core machine it would take about 4.6 hours, beyond CI's 120 minutes. In the run of commit ccb8c17 (the same benches), from each run's start and end, one core a run, the shares of the simulation time were about: the 17 channel runs and the ramp-channel run 82 %, the 95 taps runs 8 %, model_mc's 90 samples 5 % (1743 s), the flow 1 %, and the rest 4 %.
+The whole of `.ci/run` on commit 16108fc (clean clone, empty HOME, 8 cores, 2026-12-25) took 86.0 minutes and 676.8 CPU-minutes (40,430 s user and 180 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5.6 hours on a 2-core machine. It ended SIGNOFF FAIL: one of the 20 stress runs (fast_hot sample 3) stopped with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips had no value there; both now stand in signoff/pending, and the run was not repeated. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The bench-by-bench shares of this run were not measured.
 
-A channel run at typical takes 140,337 timepoints (printed as channel.timepoints), against the 30,000 budgeted. It took 1373 s with eight runs side by side in the sign-off run, and 1415 s alone on the idle machine after it (`signoff sim signoff/temtrim.toml channel --corner typical`, 1410 s user and 6 s system with the splitter's extraction). The channel decks keep reltol=1e-4: at or near the kit's default tolerances the transient stopped with 'timestep too small' at some of the oscillator's trips at some corners or samples, and doc/failures.rst lists what was tried. Both rows stand in signoff/pending.
+A channel run at typical takes 109,382 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
+
+| Kind of event | Timepoints | Share |
+|---|---|---|
+| trips (within 5 ns of an osc edge) | 82,783 | 75.7 % |
+| clk edges outside the windows (within 20 ns) | 2,918 | 2.7 % |
+| windows, between trips | 20,123 | 18.4 % |
+| between windows | 1,909 | 1.7 % |
+| after done | 1,649 | 1.5 % |
+
+Inside a window a microsecond takes about 1,900 to 2,300 timepoints, between windows 320 to 560, and after done 322, where it took about 11,000 while the unpowered comparator oscillated. Each trip takes about 170 timepoints. The channel decks run at reltol=1e-4 with chgtol=3e-15: at the kit's default tolerances every comparator tried stopped with 'timestep too small' at some trips, because one iterate that is not a number ends the run (doc/failures.rst). Both the budget and the CPU time stand in signoff/pending.
 
 ## Verification
 
