@@ -54,20 +54,16 @@ def test_command_prints_each_kind():
     assert "      1          8" in result.stdout
 
 
-def test_command_refuses_a_missing_column(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (" time v(done) v(osc_run)\n 0 0 0\n 1e-9 0 0\n", "v(osc_clk)"),
+    (" time v(done) v(osc_run) v(osc_clk)\n 0 0 0 0\n 2e-9 0 0 0\n 1e-9 0 0 0\n", "strictly increasing"),
+], ids=["missing column", "garbled time axis"])
+def test_command_refuses_a_bad_record(tmp_path, text, message):
     path = tmp_path / "channel.txt"
-    path.write_text(" time v(done) v(osc_run)\n 0 0 0\n 1e-9 0 0\n")
+    path.write_text(text)
     result = run(str(path))
     assert result.returncode == 1
-    assert "v(osc_clk)" in result.stderr
-
-
-def test_command_refuses_a_garbled_time_axis(tmp_path):
-    path = tmp_path / "channel.txt"
-    path.write_text(" time v(done) v(osc_run) v(osc_clk)\n 0 0 0 0\n 2e-9 0 0 0\n 1e-9 0 0 0\n")
-    result = run(str(path))
-    assert result.returncode == 1
-    assert "strictly increasing" in result.stderr
+    assert message in result.stderr
 
 
 def test_command_refuses_a_missing_file(tmp_path):
