@@ -222,3 +222,8 @@ Channel tolerance with the chopped comparator
 ---------------------------------------------
 
 On the stress deck with the final comparator (20 us, five corners, four mismatch samples each), reltol=1e-4 alone stopped 2 of 20 runs, reltol=2e-4 stopped 8 of 20 with an earlier version, and reltol=1e-4 with chgtol=3e-15 stopped none, at 213 timepoints a trip against 152 (scratch runs, 2026-12-25). The channel decks take reltol=1e-4 and chgtol=3e-15.
+
+Splitter layout builds side by side removed each other's kit file
+-----------------------------------------------------------------
+
+In a clean-clone `.ci/run` the splitter configuration's two planted faults build the layout at the same time, and one build failed with "No such file or directory: '/tmp/via_stack_code_pre.py'" from the kit's PCell library, so the fault counted as not caught. The library writes each preprocessed PCell module to a fixed name in the system's temporary folder and removes it after loading it, so two KLayout runs remove each other's file. layout/splitter.py now gives each KLayout run its build's own temporary folder (TMPDIR); `signoff run` of the splitter configuration then passed with both faults caught (2026-12-25).

@@ -173,6 +173,10 @@ def kit_unit(library, length, folder):
     output = Path(folder) / f"unit_l{length:g}.gds"
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # The kit's PCell library writes each preprocessed module to a fixed name in the temporary
+    # folder and removes it after loading, so two builds side by side remove each other's file.
+    # Each KLayout run gets the private folder of this build.
+    environment["TMPDIR"] = str(folder)
     subprocess.run(["klayout", "-zz", "-rd", f"width={UNIT_WIDTH}u", "-rd", f"length={length:g}u",
                     "-rd", f"output={output}", "-r", str(ROOT / "layout" / "unit_device.py")],
                    check=True, env=environment)
