@@ -227,3 +227,18 @@ Splitter layout builds side by side removed each other's kit file
 -----------------------------------------------------------------
 
 In a clean-clone `.ci/run` the splitter configuration's two planted faults build the layout at the same time, and one build failed with "No such file or directory: '/tmp/via_stack_code_pre.py'" from the kit's PCell library, so the fault counted as not caught. The library writes each preprocessed PCell module to a fixed name in the system's temporary folder and removes it after loading it, so two KLayout runs remove each other's file. layout/splitter.py now gives each KLayout run its build's own temporary folder (TMPDIR); `signoff run` of the splitter configuration then passed with both faults caught (2026-12-25).
+
+Channel cost at the default tolerances, fourth attempt
+------------------------------------------------------
+
+Scratch stress runs of 2026-12-25 (ramp and final comparator fed by the master, 20 us, five corners with four mismatch samples each, kit's default tolerances unless named) showed that no tolerance or feed change near the default runs through:
+
+- final comparator: 15 of the 18 runs that ended stopped (2 runs were ended unfinished);
+- the master's multi-finger devices split into single-finger instances: 9 of the 12 that ended stopped;
+- fed from an ideal 10 uA: 11 of 20 stopped; without the chop logic: 12 of 20; with a behavioural comparator (8 us): 14 of 20;
+- a charge tolerance alone, 3e-15 C: 5 of the 6 that ended stopped; 1e-15 C: 3 of 5;
+- reltol=1e-4 with the truncation tolerance at 20: 3 of 8; the truncation tolerance at 2 at the default reltol: 6 of 10.
+
+The stops repeat: eight stopped runs replayed from their decks stopped at the same time. In each, the last accepted steps were 1 to 5 ns along the ramp, and the step that failed spans the comparator's decision; from there the Newton iteration reaches an iterate that is not a number, and ngspice retries every smaller step from it. With the step limited to 1 ns, all eight ran 1.5 us past their stop; with 2 ns, two still stopped; an iteration limit of 4 or 6 (itl4) changed nothing; a capacitor on a node that follows a bump in the ramp voltage (a step governor in the testbench) kept 3 and 4 of the 8 stopping. A 1 ns limit would cost about 100 steps on each ramp, as many as a trip takes now, so none of these was kept.
+
+At the channel decks' tolerances (reltol=1e-4, chgtol=3e-15) a period costs about 210 timepoints at typical on the stress deck with nominal devices. With a behavioural comparator it still cost 130; without the ramp cell's stretch, 189; without its dummy switch, 193; with a 25 ns step limit instead of 5 ns, 204. Each part of the oscillator takes a share and none most of it, so the channel's 109,382 timepoints stay against the budget of 30,000.

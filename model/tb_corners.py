@@ -13,9 +13,10 @@ from model.temtrim_model import SWITCH_NS, TRIM_BITS, WINDOW_NS, ModelError
 EDGE_MARGIN = 1e-3
 
 # unequal offsets in the two chop states, so that a chop at the wrong edge or none moves some count
-# The offsets are 25 mV, because 30 mV puts an edge at slow_cold within EDGE_MARGIN of the switch
-# time.
-CHOP_OFFSETS_V = (0.025, -0.025)
+# The offsets are 27 mV: with the block figures of the chopped comparator, 20, 24, 25 and 28 mV each
+# put an edge of some corner within EDGE_MARGIN of the window's end or the switch time, and 22 and
+# 27 mV put none.
+CHOP_OFFSETS_V = (0.027, -0.027)
 
 
 def chopped_cases(corners):

@@ -239,16 +239,16 @@ def test_tb_corners_writes_each_chop_state():
     """A chopped case's charges are C Vref (1 + Voff_s / Vref) in state order, and its counts the model's."""
     channels = blocks.channels()
     text = tb_corners.table(channels)
-    block = text.split('corner_name = "typical offsets +25/-25 mV";')[1].split("end")[0]
+    block = text.split('corner_name = "typical offsets +27/-27 mV";')[1].split("end")[0]
     charges = [float(value) for value in re.search(r"charge_fc = '\{(.*?)\}", block)[1].split(",")]
     charge = channels["typical"].oscillator.charge_fc
-    assert charges == pytest.approx([charge * 1.0625, charge * 0.9375], rel=1e-12)
-    chopped = tb_corners.chopped_cases(channels)["typical offsets +25/-25 mV"]
+    assert charges == pytest.approx([charge * 1.0675, charge * 0.9325], rel=1e-12)
+    chopped = tb_corners.chopped_cases(channels)["typical offsets +27/-27 mV"]
     code, _, decisions = chopped.calibrate()
     counts = ", ".join(str(count) for _, count, _ in decisions)
     assert f"expect_code = {code};" in block
     assert f"expect_counts = '{{{counts}}};" in block
-    assert 'corner_name = "typical offsets -25/+25 mV";' in text
+    assert 'corner_name = "typical offsets -27/+27 mV";' in text
 
 
 def test_tb_corners_margins_and_misplaced_chop():
