@@ -18,14 +18,15 @@ Vref vref_source 0 0.4
 Rref vref_source vref 10k
 Cref vref 0 1p
 
-* 2 MHz clock, straight into the logic
-* clk drives the logic alone, so it is a digital source: high from 0, falling 251 ns and rising 501 ns
-* after each 500 ns mark (init_phase 179.28 deg), so each rise comes 1 ns after the mark and the rise
-* at 2 us sees the reset already released. A pulse of 100 ps edges through a kit buffer cost about
-* 40 timepoints an edge: 8 % of the timepoints of a channel run's first 12 us at typical.
-Vclk_control clk_control 0 0
-Aclk clk_control dclk clock_source
-.model clock_source d_osc(cntl_array=[0 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=179.28)
+* 2 MHz clock into the logic's input bridge
+* clk drives the logic alone. A sine through the bridge's threshold at vdd/2 sets no breakpoint and
+* moves no device, so its edges cost no timepoints; a pulse of 100 ps edges through a kit buffer cost
+* about 40 timepoints an edge, 8 % of the timepoints of a channel run's first 12 us at typical. clk
+* rises through vdd/2 1 ns after each 500 ns mark (phase -0.72 deg), so the rise at 2 us sees the
+* reset already released; the bridge passes an edge at the first timepoint after the crossing. A
+* digital clock source (d_osc) fed the logic events that a rejected analog step then moved back in
+* time, which the logic's simulator refuses.
+Vclk clk 0 sin({vdd/2} {vdd/2} 2meg 0 0 -0.72)
 
 * reset, latch and serial interface from the bench through kit buffers
 * The serial interface stays idle, sclk and sdi held high: reset loads the full-scale code, which the
@@ -35,7 +36,7 @@ Xlatch latch 0 vbench 0 sg13g2_buf_1
 Xserial serial vbench vbench 0 sg13g2_buf_1
 
 * calibration logic
-Ain [serial serial latch osc_clk rst_n] [dsclk dsdi dlatch dosc drst] to_logic
+Ain [serial serial latch osc_clk rst_n clk] [dsclk dsdi dlatch dosc drst dclk] to_logic
 * List chop first: d_cosim maps the logic's output vector from its highest bit.
 Alogic [dsclk dsdi dlatch dosc drst dclk]
 + [dchop dsdo dcal_fail

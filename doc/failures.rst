@@ -242,3 +242,8 @@ Scratch stress runs of 2026-12-25 (ramp and final comparator fed by the master, 
 The stops repeat: eight stopped runs replayed from their decks stopped at the same time. In each, the last accepted steps were 1 to 5 ns along the ramp, and the step that failed spans the comparator's decision; from there the Newton iteration reaches an iterate that is not a number, and ngspice retries every smaller step from it. With the step limited to 1 ns, all eight ran 1.5 us past their stop; with 2 ns, two still stopped; an iteration limit of 4 or 6 (itl4) changed nothing; a capacitor on a node that follows a bump in the ramp voltage (a step governor in the testbench) kept 3 and 4 of the 8 stopping. A 1 ns limit would cost about 100 steps on each ramp, as many as a trip takes now, so none of these was kept.
 
 At the channel decks' tolerances (reltol=1e-4, chgtol=3e-15) a period costs about 210 timepoints at typical on the stress deck with nominal devices. With a behavioural comparator it still cost 130; without the ramp cell's stretch, 189; without its dummy switch, 193; with a 25 ns step limit instead of 5 ns, 204. Each part of the oscillator takes a share and none most of it, so the channel's 109,382 timepoints stay against the budget of 30,000.
+
+Digital clock source moved the logic's time back
+------------------------------------------------
+
+To save the analog timepoints of the channel testbenches' clk edges, clk was first made a digital source (XSPICE d_osc) wired straight into the logic. In the clean-clone `.ci/run` of 2026-12-25, 13 of the 18 channel runs stopped between 3 and 68.5 us, each at a clk edge, with "time reversal ... in Icarus Shim VPI": the source's event at a clk edge reached the logic's simulator inside an analog step that ngspice then rejected, and the logic's simulator can't go back in time. clk is now a sine through the logic's input bridge, as osc_clk is, so the logic sees each edge only at an accepted timepoint, at most one step (5 ns) after its crossing; in a scratch run of the channel's first 12 us at typical it took 15,944 timepoints against 17,343 with the pulse through a kit buffer, with the same count and decision.
