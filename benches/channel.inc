@@ -18,19 +18,11 @@ Vref vref_source 0 0.4
 Rref vref_source vref 10k
 Cref vref 0 1p
 
-* 2 MHz clock into the logic's input bridge
-* clk drives the logic alone. A sine through the bridge's threshold at vdd/2 sets no breakpoint and
-* moves no device, so its edges cost no timepoints; a pulse of 100 ps edges through a kit buffer cost
-* about 40 timepoints an edge, 8 % of the timepoints of a channel run's first 12 us at typical. clk
-* rises through vdd/2 1 ns after each 500 ns mark (phase -0.72 deg), so the rise at 2 us sees the
-* reset already released; the bridge passes an edge at the first timepoint after the crossing. A
-* digital clock source (d_osc) fed the logic events that a rejected analog step then moved back in
-* time, which the logic's simulator refuses.
-Vclk clk 0 sin({vdd/2} {vdd/2} 2meg 0 0 -0.72)
-
-* reset, latch and serial interface from the bench through kit buffers
+* clock, reset, latch and serial interface from the bench through kit buffers
 * The serial interface stays idle, sclk and sdi held high: reset loads the full-scale code, which the
 * latch passes, and with no sclk edge after reset the word stays there.
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 249.9n 500n)
+Xclk clk clk_source vbench 0 sg13g2_buf_1
 Xrst rst_n rst_source vbench 0 sg13g2_buf_1
 Xlatch latch 0 vbench 0 sg13g2_buf_1
 Xserial serial vbench vbench 0 sg13g2_buf_1

@@ -13,7 +13,7 @@ CLK_EDGE_S = 20e-9
 MICROSECOND = 1e-6
 KINDS = ("trips", "clk edges", "windows, between trips", "between windows", "after done")
 
-# The channel bench's clk crosses vdd/2 every 250 ns, 1 ns after each 250 ns mark; CLK_EDGE_S covers that
+# The channel bench's clk rises every 500 ns from 0 and falls 250 ns after each rise
 CLK_HALF_PERIOD_S = 250e-9
 
 
