@@ -58,7 +58,7 @@ vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, except the rows of the comparator, oscillator, channel and model_mc and the project's rows on the channel's timepoints and the stress bench, which come from the run of 2026-12-25 on commit 16108fc (clean clone, empty HOME, 8 cores; it ended SIGNOFF FAIL on the stress bench's stopped run, see Simulation cost): one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, except the rows of the comparator, oscillator, channel and model_mc and the project's rows on the channel's timepoints and the stress bench, which come from the run of 2026-12-25 on commit 16108fc (clean clone, empty HOME, 8 cores; it ended SIGNOFF FAIL on the stress bench's stopped run, see Simulation cost); the clean-clone run of commit 7e08a25 (2026-12-25, SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending) printed the same table over every corner and sample: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
@@ -115,7 +115,7 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 16108fc (clean clone, empty HOME, 8 cores, 2026-12-25) took 86.0 minutes and 676.8 CPU-minutes (40,430 s user and 180 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5.6 hours on a 2-core machine. It ended SIGNOFF FAIL: one of the 20 stress runs (fast_hot sample 3) stopped with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips had no value there; both now stand in signoff/pending, and the run was not repeated. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The bench-by-bench shares of this run were not measured.
+The whole of `.ci/run` on commit 7e08a25 (clean clone, empty HOME, 8 cores, 2026-12-25) took 77.2 minutes and 609.5 CPU-minutes (36,421 s user and 152 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN: one of the 20 stress runs (fast_hot sample 3) stops with 'timestep too small' at 16.54 us, as in the run of commit 16108fc (86.0 minutes, 676.8 CPU-minutes, on the same circuits), so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The bench-by-bench shares of this run were not measured.
 
 A channel run at typical takes 109,382 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
@@ -128,6 +128,8 @@ A channel run at typical takes 109,382 timepoints (printed as channel.timepoints
 | after done | 1,649 | 1.5 % |
 
 Inside a window a microsecond takes about 1,900 to 2,300 timepoints, between windows 320 to 560, and after done 322, where it took about 11,000 while the unpowered comparator oscillated. Each trip takes about 170 timepoints. The channel decks run at reltol=1e-4 with chgtol=3e-15: at the kit's default tolerances every comparator tried stopped with 'timestep too small' at some trips, because one iterate that is not a number ends the run (doc/failures.rst). Both the budget and the CPU time stand in signoff/pending.
+
+A fourth attempt (scratch runs, 2026-12-25; doc/failures.rst) found the stops at the default tolerances repeatable: the failing step spans the comparator's decision after steps of 1 to 5 ns on the ramp, and a 1 ns step limit ran eight stopped decks through, at about 100 more steps on each ramp. At the channel decks' tolerances a period costs about 210 timepoints on the stress deck at typical, and still 130 with a behavioural comparator, so no single part of the oscillator holds most of it. The bench's clk edges cost about 40 timepoints each; a digital clock source and a sine through the logic's input bridge each saved about 8 % (101,699 timepoints for a channel run at typical with the sine), but with both the logic's simulator refused a clk event that a rejected analog step had moved back in time, in 13 of 18 and in 1 of the first 9 channel runs of a clean-clone run, so the pulse clock through a kit buffer stays.
 
 ## Verification
 
