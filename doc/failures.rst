@@ -249,6 +249,6 @@ Cheaper clk edges moved the logic's time back
 The channel testbenches' clk is a pulse of 100 ps edges through a kit buffer, and each edge costs about 40 timepoints, 8 % of the timepoints of a channel run's first 12 us at typical (scratch run, 17,343 timepoints). Two cheaper clocks were tried and both were taken out again:
 
 - A digital source (XSPICE d_osc) wired straight into the logic took 15,953 timepoints over the same 12 us with the same count and decision. In the clean-clone `.ci/run` of 2026-12-25 (commit cabfbfd), 13 of the 18 channel runs stopped between 3 and 68.5 us, each at a clk edge, with "time reversal ... in Icarus Shim VPI": the logic's simulator had taken a clk event inside an analog step that ngspice then rejected, and it can't go back in time.
-- A sine through the logic's input bridge took 15,944 timepoints over the 12 us and 101,699 over a whole channel run at typical (signoff sim, code 42 and 10.224 uA as before). In the next clean-clone run (commit c23402a) one of the first nine channel runs to finish, slow_lowres_hot sample 4, stopped with the same error at 39.5 us, and the run was ended.
+- A sine through the logic's input bridge took 15,944 timepoints over the 12 us and 101,699 over a whole channel run at typical (signoff sim, code 42 and 10.224 uA as before). In the next clean-clone run (commit c23402a) slow_lowres_hot sample 4 stopped with the same error at 39.5 us while nine other channel runs had finished, and the run was ended.
 
 The pulse clock through a kit buffer ran all 18 channel runs of the clean-clone run of commit 16108fc, so it stays; the cost it adds stands in the channel's timepoint row of signoff/pending.

@@ -129,7 +129,7 @@ A channel run at typical takes 109,382 timepoints (printed as channel.timepoints
 
 Inside a window a microsecond takes about 1,900 to 2,300 timepoints, between windows 320 to 560, and after done 322, where it took about 11,000 while the unpowered comparator oscillated. Each trip takes about 170 timepoints. The channel decks run at reltol=1e-4 with chgtol=3e-15: at the kit's default tolerances every comparator tried stopped with 'timestep too small' at some trips, because one iterate that is not a number ends the run (doc/failures.rst). Both the budget and the CPU time stand in signoff/pending.
 
-A fourth attempt (scratch runs, 2026-12-25; doc/failures.rst) found the stops at the default tolerances repeatable: the failing step spans the comparator's decision after steps of 1 to 5 ns on the ramp, and a 1 ns step limit ran eight stopped decks through, at about 100 more steps on each ramp. At the channel decks' tolerances a period costs about 210 timepoints on the stress deck at typical, and still 130 with a behavioural comparator, so no single part of the oscillator holds most of it. The bench's clk edges cost about 40 timepoints each; a digital clock source and a sine through the logic's input bridge each saved about 8 % (101,699 timepoints for a channel run at typical with the sine), but with both the logic's simulator refused a clk event that a rejected analog step had moved back in time, in 13 of 18 and in 1 of the first 9 channel runs of a clean-clone run, so the pulse clock through a kit buffer stays.
+A fourth attempt (scratch runs, 2026-12-25; doc/failures.rst) found the stops at the default tolerances repeatable: the failing step spans the comparator's decision after steps of 1 to 5 ns on the ramp, and a 1 ns step limit ran eight stopped decks through, at about 100 more steps on each ramp. At the channel decks' tolerances a period costs about 210 timepoints on the stress deck at typical, and still 130 with a behavioural comparator, so no single part of the oscillator holds most of it. The bench's clk edges cost about 40 timepoints each; a digital clock source and a sine through the logic's input bridge each saved about 8 % (101,699 timepoints for a channel run at typical with the sine), but with both the logic's simulator refused a clk event that a rejected analog step had moved back in time, in 13 of 18 channel runs of one clean-clone run and in one run of the next, which was ended once nine others had finished, so the pulse clock through a kit buffer stays.
 
 ## Verification
 
