@@ -243,6 +243,13 @@ The stops repeat: eight stopped runs replayed from their decks stopped at the sa
 
 At the channel decks' tolerances (reltol=1e-4, chgtol=3e-15) a period costs about 210 timepoints at typical on the stress deck with nominal devices. With a behavioural comparator it still cost 130; without the ramp cell's stretch, 189; without its dummy switch, 193; with a 25 ns step limit instead of 5 ns, 204. Each part of the oscillator takes a share and none most of it, so the channel's 109,382 timepoints stay against the budget of 30,000.
 
+Channel cost at the default tolerances with a 1 ns step limit
+-------------------------------------------------------------
+
+A fifth attempt ran the stress testbench (ramp and final comparator fed by the master, 20 us, five corners with four mismatch samples each) at the kit's default tolerances with the step limited to 1 ns, which had run eight stopped decks through. Two of the 20 runs still stopped (slow_lowres_hot sample 2 at 13.2 us and fast_highres_cold sample 1 at 8.0 us), and the runs that went through took 118 to 186 timepoints a trip (median 150) against about 213 at the channel decks' tolerances (scratch runs, 2026-12-25). The saving is about 30 % of the trips' share, not the factor of 3.6 that the 30,000 budget needs, and the stops remain, so the channel decks keep their tolerances.
+
+The MOS and resistor models are compiled Verilog-A, which ngspice loads without a predictor: after a rejected step, every device restarts from the last Newton iterate, so one iterate that overflows ends the run. That is why no tolerance near the default has run every sign-off deck through.
+
 Cheaper clk edges moved the logic's time back
 ---------------------------------------------
 
