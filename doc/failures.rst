@@ -94,7 +94,7 @@ Discharge charge injection
 In a scratch run of the oscillator testbench at typical, the discharge switch released its channel charge into the ramp when it turned off, which cost 1.1 ns of dead time and started each ramp 4.6 mV low. The switch is 10 um with a half-size dummy on the ramp driven by the inverted gate.
 
 Channel transient stopped at the comparator's trips
-----------------------------------------------------
+---------------------------------------------------
 
 In scratch runs of the channel testbench, the whole-channel transient stopped with 'timestep too small' at the first or a later trip at every tried setting of step and truncation tolerance with the kit's default tolerances, and also with reltol=1e-4 at some corners and mismatch samples. A stress deck of the oscillator alone on a 1 Ohm supply for 20 us, at five corners with and without mismatch, failed in five of ten runs. The failures came as the comparator's transimpedance stage left its clamp near the trip. A charge tolerance of 1e-16 C (chgtol, default 1e-14) together with reltol=1e-4 passed all ten, so every testbench now runs with those options. The channel testbenches also set xtrtol=7, because XSPICE would otherwise cut the truncation tolerance to 1 and take three times the steps, drive vdd from an ideal source, and limit the step to 5 ns. Two causes in the oscillator were later found and removed (the next two entries), so chgtol is gone and most testbenches run at the kit's default tolerances with method=gear. The channel and offset testbenches still set reltol=1e-4 in their own decks, because at the default value the channel stopped at a trip at fast_highres_cold (19.4 us) and the slow offset ramp stopped 2 of 90 mismatch runs.
 
@@ -209,7 +209,7 @@ Comparator oscillating after done
 After done, osc_en cut only the comparator's bias current. The transimpedance stage and the gain inverters stayed on vdd with their inputs open, biased themselves at their switching point, and the chain oscillated: in a deck of the ramp and comparator alone at typical, gain_third swung rail to rail with a period of 4.75 ns and the comparator drew 12.9 uA on average with 89 uA peaks, and at fast_hot 33.8 uA with 147 uA peaks. In the channel the spikes landed on the supply, and the last 5 us of a run, after done, took about 56,000 of its 134,000 timepoints. osc_en now powers every stage down: the bias gate line is pulled to vdd, the transimpedance stage loses its supply through a header, the summing node is held low, and the output is held low through the hold gate, so every node sits at a rail. On the stress deck, the comparator's and ramp's supply after osc_en falls is 0.004 to 0.088 uA over the five corners and four mismatch samples each, averaged over the last microsecond (scratch stress runs with an ideal charging current, 2026-12-25); the stress bench prints it as idle_ua.
 
 Stops at the trips traced to a poisoned Newton iterate
--------------------------------------------------------
+------------------------------------------------------
 
 With ngspice's debug output on, every stop with 'timestep too small' in the stress deck at the default tolerances began with a node voltage that was not a number ('node run is nan'), after which every retry at a smaller step started from the same iterate. The MOS models are compiled Verilog-A without voltage limiting, and ngspice restarts a rejected step from the last iterate rather than from the last accepted point, so one iterate that drives a device into overflow ends the run. The node that ngspice names is then only the first node it checks. A behavioural comparator with the ramp cell's transistor logic stopped in 19 of 20 runs, and with the ramp cell's logic made behavioural and only its switch left as a transistor none of 6 stopped, so the stops come from fast logic transitions as such, not from one stage. Capacitance of 10 fF on every logic node of the ramp cell, wider delay inverters, a single-finger discharge switch, an ideal timing capacitor and removing the dummy switch did not help. Tighter tolerances keep the steps short enough: see the channel tolerance below.
 
