@@ -31,7 +31,10 @@ FIGURES = {
     "channel_ramp": channel_figures("channel_ramp"),
     "trim": lambda folder: trim.figures(waves.column(table(folder, "trim"), "current")),
     "model_trim": lambda folder: trim_law.figures(waves.column(table(folder, "trim"), "current")),
-    "startup": lambda folder: startup.figures(table(folder, "startup")),
+    "startup": lambda folder: startup.figures(
+        {code: table(folder, f"startup_{code}") for code in startup.CODES},
+        {code: report.one_number((folder / "run.log").read_text(), rf"^dc_ua_{code} = (\S+)$", f"dc_ua_{code}")
+         for code in startup.CODES}),
     "comparator": lambda folder: oscillator.comparator_figures(
         table(folder, "comparator"), report.environment_float("SIGNOFF_VDD")),
     "oscillator": lambda folder: oscillator.chopped_figures(

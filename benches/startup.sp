@@ -1,15 +1,18 @@
-* Master start-up from 0 V on a 10 us supply ramp
+* Master start-up from 0 V on a 10 us supply ramp at trim codes 100000 and 000000
 
 * Ramp the supply from 0 V
-vsupply vdd 0 pwl(0 0 10u {vdd})
+* The operating point after each transient takes the dc value, the full supply.
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* Hold the reset code 100000 and the enable with kit buffers on the same supply
+* Hold the code and the enable with kit buffers on the same supply
+* Bit 5 follows the supply through ecode5, whose gain the control block sets to 0 for code 000000.
+ecode5 code5 0 vdd 0 1
 xdrive0 trim0 0 vdd 0 sg13g2_buf_1
 xdrive1 trim1 0 vdd 0 sg13g2_buf_1
 xdrive2 trim2 0 vdd 0 sg13g2_buf_1
 xdrive3 trim3 0 vdd 0 sg13g2_buf_1
 xdrive4 trim4 0 vdd 0 sg13g2_buf_1
-xdrive5 trim5 vdd vdd 0 sg13g2_buf_1
+xdrive5 trim5 code5 vdd 0 sg13g2_buf_1
 xdrive_enable osc_en vdd vdd 0 sg13g2_buf_1
 
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 osc_en isplit iosc ibias_n ibias_p icomp 0 temtrim_master
@@ -31,11 +34,22 @@ xcomp_load icomp icomp vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
 .control
 set num_threads=1
-save @n.xsplit_unit.nsg13_lv_pmos[ids]
-tran 10n 40u
-let isplit_ua = abs(@n.xsplit_unit.nsg13_lv_pmos[ids]) * 1e6
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt isplit_ua
+save @n.xsplit_unit.nsg13_lv_pmos[ids] @n.xdut.xms_kick.nsg13_lv_nmos[ids]
+
+* Start at each code, then read the same code's operating point
+foreach code 100000 000000
+  if $code = 0
+    alter ecode5 gain = 0
+  end
+  tran 10n 40u
+  let isplit_ua = abs(@n.xsplit_unit.nsg13_lv_pmos[ids]) * 1e6
+  let kick_na = abs(@n.xdut.xms_kick.nsg13_lv_nmos[ids]) * 1e9
+  wrdata startup_{$code}.txt isplit_ua kick_na
+  op
+  let dc_ua = abs(@n.xsplit_unit.nsg13_lv_pmos[ids]) * 1e6
+  echo "dc_ua_$code = $&dc_ua"
+end
 .endc
 .end

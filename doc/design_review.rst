@@ -266,9 +266,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R11
      - The master_startup row judges only the first crossing of 5 uA, at code 100000 only.
      - risks
-     - Not built yet: judge the final current against the trim sweep's and the kick device's current after start-up, at codes 000000 and 100000.
-     - startup bench own rows, planned
-     - Open, in signoff/pending (r11_startup_rows).
+     - The startup bench ramps the supply at codes 100000 and 000000 and reads, at each, the master current over the last 2 us against the same code's operating point, and the kick device's current over the same 2 us. master_startup keeps its figure from code 100000.
+     - startup bench, own rows startup_final_match (within 1 %) and startup_kick_release (under 10 nA) at every corner; tests/test_startup.py
+     - Fixed: the final current is within 0.0003 % of the operating point at both codes and every corner, and the kick device carries 0.0035 nA at most, at fast_hot (signoff sim of the startup bench at five corners, 2026-12-25; schematic).
    * - R12
      - The settle bench's upward step overshoots 55 % and rings for about 1 us, and the downward step falls 94 % below its final value before it settles.
      - risks
