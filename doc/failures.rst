@@ -259,3 +259,5 @@ The channel testbenches' clk is a pulse of 100 ps edges through a kit buffer, an
 - A sine through the logic's input bridge took 15,944 timepoints over the 12 us and 101,699 over a whole channel run at typical (signoff sim, code 42 and 10.224 uA as before). In the next clean-clone run (commit c23402a) slow_lowres_hot sample 4 stopped with the same error at 39.5 us while nine other channel runs had finished, and the run was ended.
 
 The pulse clock through a kit buffer ran all 18 channel runs of the clean-clone run of commit 16108fc, so it stays; the cost it adds stands in the channel's timepoint row of signoff/pending.
+
+Slower edges on the same pulse (5 ns instead of 100 ps, into the same kit buffer) took 17,581 timepoints over the first 12 us against 17,343, with the same count and decision (scratch runs of the channel deck at typical, 2026-12-25): the buffer still switches in tens of picoseconds, and the source's corners add breakpoints, so the 100 ps edges stay.
