@@ -9,6 +9,7 @@ module temtrim_cal #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cal_start,
     input  logic       osc,
     output logic [5:0] trim,
     output logic       osc_en,
@@ -21,11 +22,14 @@ module temtrim_cal #(
     localparam int WINDOW_CYCLES = 16;
     localparam int SETTLE_CYCLES = 2;
     localparam int CHOP_CYCLES = 8;
+    localparam int WAKE_CYCLES = 5;
 
-    typedef enum logic [2:0] {START, WINDOW, DECIDE, SETTLE, FINISHED} state_t;
+    typedef enum logic [2:0] {START, WINDOW, DECIDE, SETTLE, FINISHED, WAKE} state_t;
 
     logic [1:0] reset_sync;
     logic       run_n;
+    logic [2:0] start_sync;
+    logic       start_rise;
     state_t     state;
     logic [4:0] cycles;
     logic [2:0] bit_index;
@@ -38,12 +42,20 @@ module temtrim_cal #(
     logic       dead_window;
     logic       count_lost;
     logic       armed;
+    logic       bottom_check;
 
     // release reset synchronously to clk
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     assign run_n = ~reset_sync[1];
+
+    // synchronise cal_start to clk and find its rising edge
+    // The stages reset high, so a cal_start held high through reset starts nothing.
+    always_ff @(posedge clk or posedge run_n)
+        if (run_n) start_sync <= 3'b111;
+        else       start_sync <= {start_sync[1:0], cal_start};
+    assign start_rise = start_sync[1] && !start_sync[2];
 
     // convert Gray to binary
     function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] value);
@@ -95,19 +107,29 @@ module temtrim_cal #(
     // sequence the search
     always_ff @(posedge clk or posedge run_n)
         if (run_n) begin
-            state       <= START;
-            cycles      <= '0;
-            bit_index   <= 3'd5;
-            trim        <= 6'b100000;
-            osc_en      <= 1'b1;
-            osc_run     <= 1'b0;
-            done        <= 1'b0;
-            cal_fail    <= 1'b0;
-            dead_window <= 1'b0;
-            count_clear <= 1'b1;
-            armed       <= 1'b0;
+            state        <= START;
+            cycles       <= '0;
+            bit_index    <= 3'd5;
+            trim         <= 6'b100000;
+            osc_en       <= 1'b1;
+            osc_run      <= 1'b0;
+            done         <= 1'b0;
+            cal_fail     <= 1'b0;
+            dead_window  <= 1'b0;
+            count_clear  <= 1'b1;
+            armed        <= 1'b0;
+            bottom_check <= 1'b0;
         end else begin
             case (state)
+                // osc_en high for WAKE_CYCLES and START before a recalibration's first window, 3 us in
+                // all, as the channel testbench gives the first search after power-on
+                WAKE: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 5'(WAKE_CYCLES - 1)) begin
+                        cycles <= '0;
+                        state  <= START;
+                    end
+                end
                 START: begin
                     osc_run     <= 1'b1;
                     count_clear <= 1'b0;
@@ -127,10 +149,15 @@ module temtrim_cal #(
                     trim[bit_index] <= trim_decided[bit_index];
                     count_clear <= 1'b1;
                     if (count == '0) dead_window <= 1'b1;
-                    if (bit_index == 3'd0) begin
+                    // A search that ends at 000000 made its last window at 000001, so one more
+                    // window runs at 000000 and cal_fail is judged on that count.
+                    if (bit_index == 3'd0 && trim_decided == 6'b000000 && !bottom_check) begin
+                        bottom_check <= 1'b1;
+                        state        <= SETTLE;
+                    end else if (bit_index == 3'd0) begin
                         osc_en   <= 1'b0;
                         done     <= 1'b1;
-                        // raised with done, and held until reset
+                        // raised with done, and held until the next search starts
                         cal_fail <= dead_window || count == '0 || count_lost;
                         state  <= FINISHED;
                     end else begin
@@ -146,6 +173,22 @@ module temtrim_cal #(
                         count_clear <= 1'b0;
                         cycles      <= '0;
                         state       <= WINDOW;
+                    end
+                end
+                // recalibrate from the reset trim on a cal_start edge
+                // An edge during a search is ignored, so done always ends a whole search. The shift
+                // register and the code latch are not touched.
+                FINISHED: begin
+                    if (start_rise) begin
+                        trim         <= 6'b100000;
+                        bit_index    <= 3'd5;
+                        osc_en       <= 1'b1;
+                        done         <= 1'b0;
+                        cal_fail     <= 1'b0;
+                        dead_window  <= 1'b0;
+                        bottom_check <= 1'b0;
+                        cycles       <= '0;
+                        state        <= WAKE;
                     end
                 end
                 default: ;

@@ -8,6 +8,7 @@ module temtrim_logic #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        cal_start,
     input  logic        osc,
     input  logic        latch,
     input  logic        sclk,
@@ -24,13 +25,13 @@ module temtrim_logic #(
 );
 
     temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) calibration (
-        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done, .cal_fail
+        .clk, .rst_n, .cal_start, .osc, .trim, .osc_en, .osc_run, .chop, .done, .cal_fail
     );
 
     temtrim_serial serial (.sclk, .rst_n, .sdi, .word, .sdo);
 
-    // the splitter code follows the shift register while latch is low, and holds while it is high;
+    // the splitter code follows the shift register while latch is low and no search runs;
     // both are full scale in reset
-    temtrim_code_latch code_latch (.rst_n, .latch, .code_in(word), .code);
+    temtrim_code_latch code_latch (.rst_n, .latch, .done, .code_in(word), .code);
 
 endmodule
