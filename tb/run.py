@@ -2,8 +2,8 @@
 """Run the logic's self-checking bench and its reset test in Icarus, and print their figures.
 
 Prints failures (failed checks of tb/temtrim_logic_tb.sv) and reset_unknown (unknown output bits
-over the reset test's samples, with latch low and with latch high). Exits non-zero when a
-simulation does not build, does not end, or does not print its result.
+over the reset test's samples, with latch and cal_start low, with latch high and with cal_start
+high). Exits non-zero when a simulation does not build, does not end, or does not print its result.
 """
 import os
 import re
@@ -52,7 +52,7 @@ def main():
         failures = result(logic, "failures")
         checks = result(logic, "checks")
         unknown = 0
-        for plusargs in ([], ["+latch_high"]):
+        for plusargs in ([], ["+latch_high"], ["+cal_start_high"]):
             reset = run(["vvp", "-n", "reset_tb.vvp", *plusargs], work)
             unknown += result(reset, "reset_unknown")
             if result(reset, "samples") != 5:

@@ -5,10 +5,9 @@
 //   the ramp's current osc_ratio I, each ramp C (Vref + Voff_s) / (osc_ratio I) in the chop state s
 //   that the logic gives as the ramp starts, osc one delay after the trip, the next ramp dead - delay
 //   after osc, with each case's parameters and the model's search written into corners.svh by
-//   model/tb_corners.py. Cases: the search at every corner with equal offsets and with unequal ones in
-//   both orders, reset in mid-calibration, a code shifted in during calibration, and the fail flag at
-//   both ends of the trim and with a dead oscillator. Chop is checked against every window. Each
-//   failed check prints a FAIL line; the last lines print the number of checks and of failures.
+//   model/tb_corners.py. Other cases give each code its own count. Chop is checked against every
+//   window, and the code against every change. Each failed check prints a FAIL line; the last lines
+//   print the number of checks and of failures.
 
 `timescale 1ns / 1ps
 
@@ -19,17 +18,23 @@ module temtrim_logic_tb;
     localparam real CLK_NS = 500.0;
     localparam real SCLK_NS = 100.0;
     localparam int CYCLES_TO_DONE = 115;
+    // one more window at 000000: 2 settle cycles, 16 of window and 1 to decide
+    localparam int CYCLES_TO_DONE_AT_BOTTOM = CYCLES_TO_DONE + 19;
+    // from a cal_start rise at a falling clk edge: 2 synchroniser edges, 1 to start, 6 to the first window
+    localparam int RECAL_CYCLES_TO_ENABLE = 3;
+    localparam int RECAL_CYCLES_TO_WINDOW = 9;
+    localparam int RECAL_CYCLES_TO_DONE = 121;
     localparam real WINDOW_NS = 16 * CLK_NS;
     localparam real SWITCH_NS = 8 * CLK_NS;
     localparam real PULSE_NS = 1.0;
 
-    logic clk = 1'b0, rst_n, osc, latch, sclk, sdi;
+    logic clk = 1'b0, rst_n, cal_start = 1'b0, osc, latch, sclk, sdi;
     logic [5:0] trim;
     logic osc_en, osc_run, chop, done, cal_fail, sdo;
     logic [11:0] word, code;
 
     temtrim_logic #(.TARGET_COUNT(TARGET_COUNT)) dut (
-        .clk, .rst_n, .osc, .latch, .sclk, .sdi,
+        .clk, .rst_n, .cal_start, .osc, .latch, .sclk, .sdi,
         .trim, .osc_en, .osc_run, .chop, .done, .cal_fail, .word, .sdo, .code
     );
 
@@ -57,12 +62,16 @@ module temtrim_logic_tb;
         end
     endtask
 
-    // oscillator: 0 follows the model, 1 gives a fixed period, 2 is dead
+    // oscillator: 0 follows the model, 1 gives each code the count in code_counts, 2 is dead
+    // In mode 1 the first edge comes half a nanosecond short of one period in, so the last edge
+    // still falls half a period before the window's end.
     int mode = 0;
+    int code_counts [64];
     real fixed_period_ns;
 
     function automatic real ramp_ns(input logic [5:0] code, input bit state);
         real resistance = r_fixed;
+        if (mode == 1) return WINDOW_NS / (code_counts[code] + 0.5) - dead_ns;
         if (mode != 0) return fixed_period_ns - dead_ns;
         for (int k = 0; k < BITS; k++)
             if (!code[k]) resistance += r_segment[k];
@@ -128,14 +137,27 @@ module temtrim_logic_tb;
         #(PULSE_NS) check(chop === 1'b0, "chop still high after the window");
     end
 
-    // each window's count, read one clk edge after the window as the logic reads it
+    // each window's trim and count, the count read one clk edge after the window as the logic reads it
     int window_counts [$];
+    logic [5:0] window_trims [$];
     int windows = 0;  // the queue's size, which a wait can follow
     always @(negedge osc_run) if (rst_n === 1'b1) begin
+        window_trims.push_back(trim);
         @(negedge clk);
         window_counts.push_back(int'(dut.calibration.count));
         windows = window_counts.size();
     end
+
+    // the code moves only in reset, or with done high and latch low
+    always @(code) if (rst_n === 1'b1)
+        check(done === 1'b1 && latch === 1'b0,
+              $sformatf("code moved to %h with done %b and latch %b", code, done, latch));
+
+    task automatic clear_windows();
+        window_counts.delete();
+        window_trims.delete();
+        windows = 0;
+    endtask
 
     task automatic reset_for(input real ns);
         rst_n = 1'b0;
@@ -146,8 +168,7 @@ module temtrim_logic_tb;
     // release reset, and return the clk cycles to done (or -1 after 200)
     task automatic run_to_done(output int cycles);
         cycles = -1;
-        window_counts.delete();
-        windows = 0;
+        clear_windows();
         reset_for(2 * CLK_NS);
         for (int n = 1; n <= 200; n++) begin
             @(posedge clk);
@@ -159,8 +180,39 @@ module temtrim_logic_tb;
         end
     endtask
 
-    task automatic check_search(input int cycles);
-        check(cycles == CYCLES_TO_DONE, $sformatf("done after %0d clk cycles, not %0d", cycles, CYCLES_TO_DONE));
+    // pulse cal_start for 4 clk cycles from a falling clk edge, and return the clk cycles to done
+    // (or -1 after 300); osc_en must rise and done fall together, and osc_run follow 3 us later
+    task automatic recalibrate(output int cycles);
+        int enabled = -1;
+        int started = -1;
+        cycles = -1;
+        clear_windows();
+        @(negedge clk) cal_start = 1'b1;
+        for (int n = 1; n <= 300; n++) begin
+            @(posedge clk);
+            #1;
+            if (n == 4) cal_start = 1'b0;
+            if (enabled < 0 && osc_en === 1'b1) begin
+                enabled = n;
+                check(done === 1'b0 && cal_fail === 1'b0 && trim == 6'b100000 && osc_run === 1'b0,
+                      $sformatf("recalibration began with done %b, cal_fail %b, trim %b, osc_run %b",
+                                done, cal_fail, trim, osc_run));
+            end
+            if (started < 0 && osc_run === 1'b1) started = n;
+            if (enabled >= 0 && done === 1'b1) begin
+                cycles = n;
+                break;
+            end
+        end
+        check(enabled == RECAL_CYCLES_TO_ENABLE,
+              $sformatf("osc_en rose %0d clk cycles after cal_start, not %0d", enabled, RECAL_CYCLES_TO_ENABLE));
+        check(started == RECAL_CYCLES_TO_WINDOW,
+              $sformatf("the first window began %0d clk cycles after cal_start, not %0d", started,
+                        RECAL_CYCLES_TO_WINDOW));
+    endtask
+
+    task automatic check_search(input int cycles, input int expect_cycles);
+        check(cycles == expect_cycles, $sformatf("done after %0d clk cycles, not %0d", cycles, expect_cycles));
         check(trim == 6'(expect_code), $sformatf("trim %0d, the model's search ends at %0d", trim, expect_code));
         check(window_counts.size() == BITS, $sformatf("%0d windows, not %0d", window_counts.size(), BITS));
         for (int i = 0; i < BITS && i < window_counts.size(); i++)
@@ -182,40 +234,61 @@ module temtrim_logic_tb;
         #(SCLK_NS / 2);
     endtask
 
-    // a fixed count in every window, by a fixed period; the first edge comes half a nanosecond
-    // short of one period in, so the last edge still falls half a period before the window's end
-    task automatic fixed_count_case(input int count, input int expect_trim, input bit expect_fail);
+    // a search on the counts in code_counts; one that ends at 000000 runs one more window there,
+    // and the last window must be at the final code
+    task automatic code_count_case(input string name, input int expect_trim, input bit expect_fail);
         int cycles;
-        corner_name = $sformatf("fixed count %0d", count);
+        int expect_windows = expect_trim == 0 ? BITS + 1 : BITS;
+        corner_name = name;
         mode = 1;
-        fixed_period_ns = WINDOW_NS / (count + 0.5);
         dead_ns = 1.0;
         delay_ns = 0.5;
         run_to_done(cycles);
-        check(cycles == CYCLES_TO_DONE, $sformatf("done after %0d clk cycles", cycles));
+        check(cycles == (expect_trim == 0 ? CYCLES_TO_DONE_AT_BOTTOM : CYCLES_TO_DONE),
+              $sformatf("done after %0d clk cycles", cycles));
         check(trim == 6'(expect_trim), $sformatf("trim %0d, not %0d", trim, expect_trim));
-        check(window_counts.size() == BITS && window_counts[BITS - 1] == count,
-              $sformatf("last window counted %0d", window_counts.size() ? window_counts[$] : -1));
+        check(window_counts.size() == expect_windows,
+              $sformatf("%0d windows, not %0d", window_counts.size(), expect_windows));
+        for (int i = 0; i < window_counts.size(); i++)
+            check(window_counts[i] == code_counts[window_trims[i]],
+                  $sformatf("window %0d at %b counted %0d, not %0d", i + 1, window_trims[i], window_counts[i],
+                            code_counts[window_trims[i]]));
+        check(window_trims.size() > 0 && window_trims[$] == 6'(expect_trim),
+              $sformatf("last window at %b, not at the final code", window_trims.size() ? window_trims[$] : 6'bx));
         check(cal_fail === expect_fail, $sformatf("cal_fail %b, not %b", cal_fail, expect_fail));
         mode = 0;
     endtask
 
+    // the same count at every code
+    task automatic fixed_count_case(input int count, input int expect_trim, input bit expect_fail);
+        foreach (code_counts[i]) code_counts[i] = count;
+        code_count_case($sformatf("fixed count %0d", count), expect_trim, expect_fail);
+    endtask
+
+    // one count at the end of the trim and another at every other code
+    task automatic end_step_case(input int end_code, input int count, input int end_count, input bit expect_fail);
+        foreach (code_counts[i]) code_counts[i] = count;
+        code_counts[end_code] = end_count;
+        code_count_case($sformatf("count %0d, %0d at %b", count, end_count, 6'(end_code)), end_code, expect_fail);
+    endtask
+
     initial begin
         int cycles;
+        int held_windows;
         logic [11:0] out;
+        logic [35:0] outputs;
         rst_n = 1'b0; osc = 1'b0; latch = 1'b0; sclk = 1'b0; sdi = 1'b0;
 
         // the search at every corner
         for (int corner = 0; corner < CORNERS; corner++) begin
             corner_parameters(corner);
             run_to_done(cycles);
-            check_search(cycles);
+            check_search(cycles, CYCLES_TO_DONE);
         end
 
         // reset in the third window, then a whole search
         corner_parameters(0);
-        window_counts.delete();
-        windows = 0;
+        clear_windows();
         reset_for(2 * CLK_NS);
         wait (windows == 2);
         @(posedge osc_run);
@@ -226,9 +299,10 @@ module temtrim_logic_tb;
               "outputs not at their reset values in a reset during calibration");
         check(word == 12'hfff && code == 12'hfff, "code not at full scale in reset");
         run_to_done(cycles);
-        check_search(cycles);
+        check_search(cycles, CYCLES_TO_DONE);
 
-        // two words shifted in during calibration with the latch closed, then opened
+        // two words shifted in during calibration with the latch closed, then opened; the code
+        // waits for done
         corner_parameters(1);
         fork
             run_to_done(cycles);
@@ -243,14 +317,90 @@ module temtrim_logic_tb;
                 check(out == 12'ha5c, $sformatf("sdo gave %h, not the first word a5c", out));
                 latch = 1'b0;
                 #10;
-                check(code == 12'h3c1, $sformatf("code %h with latch low, not 3c1", code));
-                latch = 1'b1;
-                shift(12'h0f0, out);
-                check(code == 12'h3c1, $sformatf("code %h did not hold while latch was high", code));
-                latch = 1'b0;
+                check(code == 12'hfff, $sformatf("code %h with latch low during calibration, not fff", code));
+            end
+            begin
+                @(posedge done);
+                #1 check(code == 12'h3c1, $sformatf("code %h as done rose, not 3c1", code));
             end
         join
-        check_search(cycles);
+        check_search(cycles, CYCLES_TO_DONE);
+        latch = 1'b1;
+        shift(12'h0f0, out);
+        check(code == 12'h3c1, $sformatf("code %h did not hold while latch was high", code));
+        latch = 1'b0;
+        #10;
+        check(code == 12'h0f0, $sformatf("code %h with latch low after done, not 0f0", code));
+
+        // a code written and latched, then a recalibration at another corner that keeps it
+        latch = 1'b1;
+        shift(12'h5a3, out);
+        latch = 1'b0;
+        #10;
+        check(code == 12'h5a3, $sformatf("code %h after writing 5a3 with latch low", code));
+        latch = 1'b1;
+        corner_parameters(2);
+        recalibrate(cycles);
+        check_search(cycles, RECAL_CYCLES_TO_DONE);
+        check(word == 12'h5a3 && code == 12'h5a3,
+              $sformatf("word %h and code %h after a recalibration, not 5a3", word, code));
+
+        // a word shifted in during a recalibration, latch low: the code takes it as done rises
+        latch = 1'b0;
+        corner_parameters(3);
+        fork
+            recalibrate(cycles);
+            begin
+                wait (windows == 2);
+                shift(12'hc36, out);
+                check(word == 12'hc36 && code == 12'h5a3,
+                      $sformatf("word %h and code %h during a recalibration, not c36 and 5a3", word, code));
+            end
+            begin
+                @(posedge done);
+                #1 check(code == 12'hc36, $sformatf("code %h as done rose, not c36", code));
+            end
+        join
+        check_search(cycles, RECAL_CYCLES_TO_DONE);
+
+        // cal_start edges during a recalibration, in its wake-up and in its third window, are ignored
+        corner_parameters(4);
+        fork
+            recalibrate(cycles);
+            begin
+                repeat (6) @(negedge clk);
+                cal_start = 1'b1;
+                @(negedge clk) cal_start = 1'b0;
+                wait (windows == 2);
+                @(posedge osc_run);
+                @(negedge clk) cal_start = 1'b1;
+                repeat (3) @(negedge clk);
+                cal_start = 1'b0;
+            end
+        join
+        check_search(cycles, RECAL_CYCLES_TO_DONE);
+        held_windows = windows;
+        repeat (40) @(negedge clk);
+        check(done === 1'b1 && osc_en === 1'b0 && windows == held_windows,
+              "a cal_start edge during a recalibration started another search");
+
+        // cal_start held high through reset: one search, no unknown output, and a later edge starts
+        // another
+        cal_start = 1'b1;
+        corner_parameters(5);
+        run_to_done(cycles);
+        check_search(cycles, CYCLES_TO_DONE);
+        held_windows = windows;
+        repeat (40) @(negedge clk);
+        outputs = {trim, osc_en, osc_run, chop, done, cal_fail, word, sdo, code};
+        check(!$isunknown(outputs), $sformatf("outputs %b with cal_start held high through reset", outputs));
+        check(done === 1'b1 && osc_en === 1'b0 && windows == held_windows,
+              "cal_start held high through reset started a second search");
+        cal_start = 1'b0;
+        repeat (4) @(negedge clk);
+        corner_parameters(6);
+        recalibrate(cycles);
+        check_search(cycles, RECAL_CYCLES_TO_DONE);
 
         // the fail flag: ends of the trim 1 count off (good) and 3 counts off (failed)
         fixed_count_case(TARGET_COUNT - 1, 63, 1'b0);
@@ -259,6 +409,13 @@ module temtrim_logic_tb;
         fixed_count_case(TARGET_COUNT + 3, 0, 1'b1);
         // a count at the target in mid-trim is good
         fixed_count_case(TARGET_COUNT, 63, 1'b0);
+
+        // the fail flag on the final code's own count: within 2 at 000001 or 111110 and not at the
+        // end (failed), and the reverse (good)
+        end_step_case(0, TARGET_COUNT + 2, TARGET_COUNT - 3, 1'b1);
+        end_step_case(0, TARGET_COUNT + 3, TARGET_COUNT - 1, 1'b0);
+        end_step_case(63, TARGET_COUNT - 1, TARGET_COUNT - 3, 1'b1);
+        end_step_case(63, TARGET_COUNT - 3, TARGET_COUNT - 1, 1'b0);
 
         // a dead oscillator: every bit kept, done raised with cal_fail
         corner_name = "dead oscillator";
@@ -276,7 +433,7 @@ module temtrim_logic_tb;
     end
 
     initial begin
-        #5_000_000 $display("FAIL timeout in %s with %0d checks", corner_name, checks);
+        #10_000_000 $display("FAIL timeout in %s with %0d checks", corner_name, checks);
         $display("failures = timeout");
         $finish;
     end

@@ -1,8 +1,8 @@
 // Reset test of the Temtrim logic in Icarus
 //
-// Every input is driven from time 0 with rst_n low; the latch input is low, or high with
-// +latch_high. Every output bit is sampled in reset, after reset release, in mid-calibration
-// and after done; the last line prints how many samples of output bits were unknown.
+// Every input is driven from time 0 with rst_n low; latch and cal_start are low, or high with
+// +latch_high and +cal_start_high. Every output bit is sampled in reset, after reset release, in
+// mid-calibration and after done; the last line prints how many samples of output bits were unknown.
 
 `timescale 1ns / 1ps
 
@@ -10,13 +10,13 @@ module temtrim_reset_tb;
 
     localparam real CLK_NS = 500.0;
 
-    logic clk, rst_n, osc, latch, sclk, sdi;
+    logic clk, rst_n, cal_start, osc, latch, sclk, sdi;
     logic [5:0] trim;
     logic osc_en, osc_run, chop, done, cal_fail, sdo;
     logic [11:0] word, code;
 
     temtrim_logic dut (
-        .clk, .rst_n, .osc, .latch, .sclk, .sdi,
+        .clk, .rst_n, .cal_start, .osc, .latch, .sclk, .sdi,
         .trim, .osc_en, .osc_run, .chop, .done, .cal_fail, .word, .sdo, .code
     );
 
@@ -44,6 +44,7 @@ module temtrim_reset_tb;
     initial begin
         clk = 1'b0; rst_n = 1'b0; osc = 1'b0; sclk = 1'b0; sdi = 1'b0;
         latch = $test$plusargs("latch_high") ? 1'b1 : 1'b0;
+        cal_start = $test$plusargs("cal_start_high") ? 1'b1 : 1'b0;
         #1 sample("at once in reset");
         #(3 * CLK_NS) sample("after three clk cycles in reset");
         @(negedge clk) rst_n = 1'b1;
