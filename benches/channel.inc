@@ -18,19 +18,21 @@ Vref vref_source 0 0.4
 Rref vref_source vref 10k
 Cref vref 0 1p
 
-* clock, reset, latch and serial interface from the bench through kit buffers
+* clock, reset, calibration start, latch and serial interface from the bench through kit buffers
 * The serial interface stays idle, sclk and sdi held high: reset loads the full-scale code, which the
-* latch passes, and with no sclk edge after reset the word stays there.
+* latch passes, and with no sclk edge after reset the word stays there. cal_start stays low, so the
+* only search is the one after reset.
 Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 249.9n 500n)
 Xclk clk clk_source vbench 0 sg13g2_buf_1
 Xrst rst_n rst_source vbench 0 sg13g2_buf_1
+Xcal_start cal_start 0 vbench 0 sg13g2_buf_1
 Xlatch latch 0 vbench 0 sg13g2_buf_1
 Xserial serial vbench vbench 0 sg13g2_buf_1
 
 * calibration logic
-Ain [serial serial latch osc_clk rst_n clk] [dsclk dsdi dlatch dosc drst dclk] to_logic
-* List chop first: d_cosim maps the logic's output vector from its highest bit.
-Alogic [dsclk dsdi dlatch dosc drst dclk]
+Ain [cal_start serial serial latch osc_clk rst_n clk] [dcal_start dsclk dsdi dlatch dosc drst dclk] to_logic
+* List cal_start and chop first: d_cosim maps the logic's vectors from their highest bit.
+Alogic [dcal_start dsclk dsdi dlatch dosc drst dclk]
 + [dchop dsdo dcal_fail
 + dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + ddone drun den dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] calibration
