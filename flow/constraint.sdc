@@ -29,9 +29,10 @@ set_output_delay 100 -clock clk [get_ports {trim[*] osc_en osc_run done cal_fail
 # flip-flop's reset is not timed: it comes as the window ends, 3 clk cycles before the next one.
 set_output_delay [expr {$osc_period - 1.78}] -clock osc [get_ports chop]
 
-# rst_n asserts asynchronously and its release is synchronised in the clk domain; latch is a
-# static user control of the code latch. Neither has a clock to time against.
-set_false_path -from [get_ports {rst_n latch}]
+# rst_n asserts asynchronously and its release is synchronised in the clk domain, and cal_start
+# passes two synchroniser flip-flops before its edge is taken. latch is a static user control of
+# the code latch. None of them has a clock to time against.
+set_false_path -from [get_ports {rst_n cal_start latch}]
 
 set_load 0.01 [all_outputs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {sdi rst_n latch}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {sdi rst_n cal_start latch}]
