@@ -25,10 +25,13 @@ Pins
      - 2 MHz calibration clock
    * - rst_n
      - input
-     - reset, low active; its release starts the calibration
+     - power-on reset of the whole logic, low active; its release starts the calibration
+   * - cal_start
+     - input
+     - a rising edge after done calibrates again and keeps the shift register's word and the code; ignored during a search
    * - done, cal_fail
      - outputs
-     - calibration ended; calibration can't have worked (a window with no oscillator edge, or a search ended at an end of the trim more than 2 counts from the target)
+     - calibration ended; calibration can't have worked (a window with no oscillator edge, or a search ended at an end of the trim with that code's own count more than 2 from the target)
    * - trim[5:0]
      - output
      - the trim code found
@@ -37,7 +40,7 @@ Pins
      - serial interface for the splitter code, 12 bits, most significant bit first; sdo for a daisy chain
    * - latch
      - input
-     - high: the splitter code holds; low: it follows the shift register
+     - high: the splitter code holds; low: it follows the shift register while done is high, and takes the word when done rises
    * - word[11:0], code[11:0]
      - outputs
      - the shift register's word and the latched splitter code
@@ -55,10 +58,21 @@ Calibration sequence and reset
 
 Hold rst_n low for at least 2 us after the supply has reached 1.08 V: the master settles to 1 % within 10.1 us of the start of a 10 us supply ramp at every corner (startup bench, sign-off run). In reset the logic holds trim at 100000 with the oscillator enabled, and loads full scale into the shift register and the code latch. After release, two clk edges synchronise it; then for each trim bit from 5 to 0 the oscillator runs for 16 clk cycles, its edges are counted, the bit is kept if the count is at most TARGET_COUNT (80), and 2 cycles settle the master. done rises 115 clk cycles (57.5 us) after the release (57.0 us measured at every corner and sample, sign-off run), with cal_fail beside it. A reset during calibration starts it again (logic bench).
 
+cal_fail is raised when any window counted no oscillator edge, or when the search ends at 000000 or 111111 and that code's own count is more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 is made at 000001, so the logic runs one more window at 000000, after 2 settle cycles, and judges its count. This costs 19 clk cycles (9.5 us), and done then rises 134 clk cycles (67.0 us) after the release. cal_fail is held until reset or the next calibration.
+
+Recalibration
+-------------
+
+A rising edge of cal_start after done calibrates again without a reset. The shift register's word and the splitter code are kept, so the bias moves only with the master's trim. cal_start is synchronised by two clk flip-flops, and on the third clk edge after it rises the logic lowers done and cal_fail, sets trim to 100000 and raises osc_en. The first window starts 6 clk cycles (3 us) later, as long after osc_en rises as in the channel bench's first calibration after power-on, to let the comparator power up and the master settle at the reset trim. done rises 121 clk cycles (60.5 us) after cal_start rises (logic bench). Hold cal_start low and then high for at least 2 clk cycles each. A recalibration has been simulated in the logic bench only, not with the analog blocks.
+
+A cal_start edge during a search is ignored, so that done always ends one whole search. A cal_start held high through reset starts nothing, and the next calibration needs a new rising edge.
+
+A code written while a search runs is not passed to the splitter until done rises, because a step of the splitter's load moves the oscillator's copy of the master on their shared gate line and can change the count of the window in progress.
+
 Serial interface
 ----------------
 
-The shift register takes sdi on the rising edge of sclk, most significant bit first; sdo leaves on the falling edge, so a daisy chain of N parts takes 12 N rising edges. latch high holds the splitter code while a word is shifted; latch low lets the code follow the word. sclk runs at up to 10 MHz, with sdi held 20 ns before and after each rising edge (the flow's constraint, met with 29.3 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, 5 % derate, flow bench).
+The shift register takes sdi on the rising edge of sclk, most significant bit first; sdo leaves on the falling edge, so a daisy chain of N parts takes 12 N rising edges. latch high holds the splitter code while a word is shifted; latch low lets the code follow the word while done is high. During a calibration the code holds, and it takes the word when done rises if latch is low. sclk runs at up to 10 MHz, with sdi held 20 ns before and after each rising edge (the flow's constraint, met with 29.3 ns of setup slack at the slow Liberty corner and 0.37 ns of hold slack at the fast one, 5 % derate, flow bench, signoff sim of 2026-12-25).
 
 Figures
 -------
@@ -111,12 +125,12 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - -8.39 to -8.66 % at 0 C, +13.33 to +14.67 % at 70 C (about +0.32 %/K)
      - model's code from schematic trim and oscillator runs at 27 C, then the schematic trim sweep at 0 and 70 C, model_drift bench, signoff sim at the five corners' process and supply, 2026-12-24
    * - Logic timing
-     - setup slack 29.30 ns (slow) and 29.70 ns (fast), hold slack 0.436 ns (slow) and 0.184 ns (fast), 0 route violations
-     - routed logic, flow bench (signoff sim)
+     - setup slack 1.11 ns (slow) and 1.50 ns (fast), both on chop against the osc clock; hold slack 0.445 ns (slow) and 0.188 ns (fast), 0 route violations
+     - routed logic, flow bench, signoff sim of 2026-12-25
 
 The calibrated error at 3 sigma comes from the model, not from channel runs: each mismatch sample's trim sweep, oscillator (at 9 and 11 uA, in both chop states) and bias gain (splitter, buffer mirror and user copy at full scale) are simulated, and the model replays the search on them. The comparator is chopped: its offset enters the two halves of each window with opposite signs, so what remains of it is the mean of the two states' offsets. After done, osc_en powers the comparator down; its and the ramp's supply is then 0.034 uA at typical (stress bench, signoff sim, 2026-12-25).
 
-The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Pulse rst_n to calibrate again after the temperature has moved; the bias steps while the trim searches (57.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; the kit's rppd resistor does make noise in .noise (a scratch run of one rppd of 5.2 kOhm at 10 uA gave 9.30 nV per root hertz at 1 MHz against 9.28 for its 4kTR, and flicker noise below), but the master resistors' share of the bias noise was not split out.
+The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Raise cal_start to calibrate again after the temperature has moved (see Recalibration); the code is kept, but the bias steps with the master while the trim searches (60.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; the kit's rppd resistor does make noise in .noise (a scratch run of one rppd of 5.2 kOhm at 10 uA gave 9.30 nV per root hertz at 1 MHz against 9.28 for its 4kTR, and flicker noise below), but the master resistors' share of the bias noise was not split out.
 
 Not made yet, and so not quoted: the model's agreement with the channel at each corner.
 
@@ -138,8 +152,8 @@ Area
      - 11,143
      - drawn, signoff's lvs figure (329.68 um by 33.80 um)
    * - Logic
-     - 21,372 die (12,155 core, 5,079 of cells)
-     - OpenROAD flow, flow bench
+     - 25,361 die (14,980 core, 6,269 of cells)
+     - OpenROAD flow, flow bench, signoff sim of 2026-12-25
    * - Master, buffer, ramp and comparator
      - about 26,000
      - estimated, not drawn: twice the 13,000 um2 of device area in their schematics (MOS 3,760, rppd 1,075, MIM 8,143)

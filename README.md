@@ -11,7 +11,8 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                 v
          [ ramp, MIM ]--ramp--> [ comparator ]--trip--> discharge, osc
                 ^ osc_run, osc_en                           |
-  clk 2 MHz, rst_n --> [ calibration logic: SAR, window, Gray counter ] <--+
+  clk 2 MHz, rst_n,
+  cal_start ---------> [ calibration logic: SAR, window, Gray counter ] <--+
                           --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
@@ -40,6 +41,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 | temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
 | temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode whose mirrors return 8 (n) or 4 (p) times that current to the line, a tail that follows the loop's output current, and a slew boost on PMOS gates. Force and sense are separate ports so that each loop can be opened. |
 | temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim charged on the ramp node itself, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
+| temtrim_logic | clk rst_n cal_start osc latch sclk sdi trim[5:0] osc_en osc_run chop done cal_fail word[11:0] sdo code[11:0] | Calibration search, serial shift register and code latch (rtl/). rst_n resets all three, and cal_start reruns the search alone. The code latch holds while latch is high or a search runs. |
 | temtrim_comparator | vdd vss inp inn out icomp chop osc_en | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. chop swaps the input pair's gates and, with transmission gates, the copies and the PMOS mirror as pairs, so that the side carrying the ramp always feeds the mirror's diode and every stage switches the same way in both states. out is held low for about 3 ns after each chop edge while the loads swap. osc_en low powers every stage down with each node at a rail, and holds out low. |
 
 The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the trim and oscillator controls, kit inverters on the splitter switch gates, and a kit buffer on the oscillator clock. The splitter's wire loads come from its extraction; the other blocks carry estimated wire loads. The logic (rtl/temtrim_logic.sv) joins the calibration (rtl/temtrim_cal.sv), the serial shift register (rtl/temtrim_serial.sv) and the code latch (rtl/temtrim_code_latch.sv). In the channel testbenches it runs through d_cosim with Icarus (rtl/temtrim_cosim.sv), whose output vector leaves out the shift register's word (doc/failures.rst).
@@ -47,6 +49,10 @@ The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the t
 ## Calibration sequence
 
 The logic holds trim at 100000 and osc_en high while rst_n is low. Two clk edges synchronise the reset release, and the first window starts on the third. For bit k from 5 down to 0, the logic clears the counter, raises osc_run for 16 clk cycles, and counts rising edges of osc in a Gray counter, so that a runt pulse at the end of a window can change the count by one at most. One cycle after the window, it clears bit k if the count is above TARGET_COUNT (80), sets the next trial bit and waits 2 cycles. After bit 0 it lowers osc_en and raises done, 115 clk cycles (57.5 us at most) after reset release.
+
+cal_fail rises with done when any window counted zero, or when the search ends at 000000 or 111111 with the final code's own count more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 ran at 000001, so the logic then runs one more window at 000000 after 2 settle cycles and judges its count. That window costs 19 clk cycles (9.5 us), and done rises 134 clk cycles (67.0 us at most) after reset release.
+
+A rising edge of cal_start after done reruns the search without touching the shift register or the code latch. cal_start passes two clk flip-flops, and on the third clk edge after it rises the logic lowers done and cal_fail, sets trim to 100000 and raises osc_en. The first window starts 6 clk cycles (3 us) later, as long after osc_en rises as in the channel testbench's first search after power-on, to let the comparator power up and the master settle at the reset trim. Only the logic bench runs a recalibration. done rises 121 clk cycles (60.5 us at most) after cal_start rises. An edge during a search is ignored, so that done always ends one whole search, and a cal_start held high through reset starts nothing. The code latch holds its code while done is low and takes the word when done rises, if latch is low, because a step of the splitter's load during a window moves the oscillator's copy on the shared gate line.
 
 chop swaps the comparator's inputs and output polarity. It is low at the start of each window and rises at the first osc edge after 8 clk cycles of the window, while the ramp is discharged, so that the comparator's offset enters the two halves of the count with opposite signs. It falls with osc_run.
 
