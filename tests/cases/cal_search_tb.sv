@@ -11,6 +11,7 @@ module cal_search_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic cal_start = 1'b0;
     logic osc = 1'b0;
     logic [5:0] trim;
     logic osc_en, osc_run, chop, done;
@@ -18,7 +19,7 @@ module cal_search_tb;
     int counting = 0;
 
     temtrim_cal #(.TARGET_COUNT(TARGET_COUNT)) dut (
-        .clk, .rst_n, .osc, .trim, .osc_en, .osc_run, .chop, .done
+        .clk, .rst_n, .cal_start, .osc, .trim, .osc_en, .osc_run, .chop, .done
     );
 
     always #250 clk = ~clk;
