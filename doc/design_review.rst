@@ -260,9 +260,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R10
      - One rst_n resets the calibration, the shift register and the code latch, so a recalibration throws every bias to full scale until the word is shifted in again.
      - risks
-     - Not built yet: a calibration start separate from the power-on reset.
-     - logic bench cases, planned
-     - Open, in signoff/pending (r10_cal_start).
+     - A calibration start, cal_start, synchronised to clk by two flip-flops. A rising edge after done reruns the search from 100000 with osc_en raised 6 clk cycles (3 us) before the first window, and leaves the shift register and the code latch alone. An edge during a search is ignored, and the synchroniser resets high, so a cal_start held high through reset starts nothing. The code latch also holds while done is low and takes the word as done rises, so that a word written during a search can't step the splitter's load during a window. The d_cosim wrapper takes cal_start as a seventh input bit, which the channel testbenches hold low through a kit buffer.
+     - logic bench (tb/temtrim_logic_tb.sv): a code written and latched, kept through a recalibration at another corner; a word shifted in during a recalibration, on the code pins only as done rises; cal_start edges in a recalibration's wake-up and in its third window; cal_start held high through reset, then a recalibration; the code checked at every change. Reset test with cal_start held high. Channel at typical; flow bench
+     - Fixed: logic_bench 0 failures of 1766 checks and logic_reset 0 (signoff sim of the logic bench, 2026-12-25). The channel at typical with the seven-bit wrapper and cal_start held low ends at code 42 with 10.22 uA, done at 57.0 us and 109,401 timepoints (signoff sim of the channel at typical with nominal devices, 2026-12-25). The routed logic has 1.11 ns of setup slack (slow, on chop against the osc clock) and 0.188 ns of hold slack (fast), with 0 route violations (signoff sim of the flow bench, 2026-12-25).
    * - R11
      - The master_startup row judges only the first crossing of 5 uA, at code 100000 only.
      - risks
@@ -278,9 +278,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks
-     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The bench bias and the flag are not built yet.
-     - model_mc; tests/test_model_mc.py
-     - Model part fixed; the bench bias and the flag are open in signoff/pending (r13_bench_bias).
+     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). For the flag, a search that ends at 000000 runs one more window there after 2 settle cycles, and cal_fail is judged on that window's count; done then rises 134 clk cycles (67.0 us at most) after reset release. The bench bias is not built yet.
+     - model_mc; tests/test_model_mc.py; logic bench: counts of 82 at every code but 77 at 000000 (flagged), 83 with 79 at 000000 (not flagged), 79 with 77 at 111111 (flagged) and 77 with 79 at 111111 (not flagged), each window's count checked against its code
+     - Model part and flag fixed (signoff sim of the logic bench, 2026-12-25); the bench bias is open in signoff/pending (r13_bench_bias).
 
 Changes to the plan
 -------------------
@@ -293,4 +293,5 @@ The circuits depart from the plan in these points, each for the reason given.
 - The splitter is drawn, and every testbench of the channel simulates its extraction (DR26).
 - The calibration takes 115 clk cycles from reset release, one more than the plan's 114, because the first window starts on the clk edge after the two-stage synchroniser has released the sequencer. With an asynchronous release this is 57.5 us at most, against 60 us.
 - The trim's largest step is 1.86 % rather than 1.6 % (DR1).
+- A search that ends at 000000 takes 134 clk cycles (67.0 us at most), past the 60 us of calibration_done, because it runs one more window at that code for cal_fail (R13). With nominal devices the model's search ends at codes 7 to 62 at the five sign-off corners (the logic bench's corner table), but in a first run of model_mc one sample of 30 at fast_hot ended at 000000 (DR36).
 - The channel testbenches drive vdd from an ideal source, because the transient stops at the comparator's trips when the supply node is behind a resistor.
