@@ -58,7 +58,7 @@ Calibration sequence and reset
 
 Hold rst_n low for at least 2 us after the supply has reached 1.08 V: the master settles to 1 % within 10.1 us of the start of a 10 us supply ramp at every corner (startup bench, sign-off run). In reset the logic holds trim at 100000 with the oscillator enabled, and loads full scale into the shift register and the code latch. After release, two clk edges synchronise it; then for each trim bit from 5 to 0 the oscillator runs for 16 clk cycles, its edges are counted, the bit is kept if the count is at most TARGET_COUNT (80), and 2 cycles settle the master. done rises 115 clk cycles (57.5 us) after the release (57.0 us measured at every corner and sample, sign-off run), with cal_fail beside it. A reset during calibration starts it again (logic bench).
 
-cal_fail is raised when any window counted no oscillator edge, or when the search ends at 000000 or 111111 and that code's own count is more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 is made at 000001, so the logic runs one more window at 000000, after 2 settle cycles, and judges its count. This costs 19 clk cycles (9.5 us), and done then rises 134 clk cycles (67.0 us) after the release. cal_fail is held until reset or the next calibration.
+cal_fail is raised when any window counted no oscillator edge, or when the search ends at 000000 or 111111 and that code's own count is more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 is made at 000001. Because one trim step (at most 2 %) moves the count by less than 2, a count there of at most TARGET_COUNT + 2 leaves 000000 within 2 of the target and one of TARGET_COUNT + 5 or more leaves it above, and done rises at the usual time. Only after a count of TARGET_COUNT + 3 or + 4 at 000001 does the logic run one more window at 000000, after 2 settle cycles, and judge its count. That window costs 19 clk cycles (9.5 us), so done then rises 134 clk cycles (67.0 us) after the release, past the 60 us of the calibration's row. This happens only at the end of the trim's range, where the part is within a few counts of failing. cal_fail is held until reset or the next calibration.
 
 Recalibration
 -------------

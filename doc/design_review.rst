@@ -278,8 +278,8 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks
-     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). For the flag, a search that ends at 000000 runs one more window there after 2 settle cycles, and cal_fail is judged on that window's count; done then rises 134 clk cycles (67.0 us at most) after reset release. The bench bias is not built yet.
-     - model_mc; tests/test_model_mc.py; logic bench: counts of 82 at every code but 77 at 000000 (flagged), 83 with 79 at 000000 (not flagged), 79 with 77 at 111111 (flagged) and 77 with 79 at 111111 (not flagged), each window's count checked against its code
+     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). For the flag, a search that ends at 000000 decides it from the count at 000001 when that count is at most TARGET_COUNT + 2 or at least TARGET_COUNT + 5, because a trim step of at most 2 % moves the count by less than 2; after TARGET_COUNT + 3 or + 4 it runs one more window at 000000 after 2 settle cycles, judges cal_fail on that window's count, and done rises 134 clk cycles (67.0 us) after reset release. The bench bias is not built yet.
+     - model_mc; tests/test_model_mc.py; logic bench: counts of 82 at 000001 with 81 at 000000 (not flagged, no extra window), 85 with 84 (flagged, no extra window), 83 with 83 and 84 with 83 (flagged after the extra window), 84 with 82 and 83 with 81 (not flagged after it), 79 with 77 at 111111 (flagged) and 77 with 79 at 111111 (not flagged), each window's count checked against its code
      - Model part and flag fixed (signoff sim of the logic bench, 2026-12-25); the bench bias is open in signoff/pending (r13_bench_bias).
 
 Changes to the plan
@@ -293,5 +293,5 @@ The circuits depart from the plan in these points, each for the reason given.
 - The splitter is drawn, and every testbench of the channel simulates its extraction (DR26).
 - The calibration takes 115 clk cycles from reset release, one more than the plan's 114, because the first window starts on the clk edge after the two-stage synchroniser has released the sequencer. With an asynchronous release this is 57.5 us at most, against 60 us.
 - The trim's largest step is 1.86 % rather than 1.6 % (DR1).
-- A search that ends at 000000 takes 134 clk cycles (67.0 us at most), past the 60 us of calibration_done, because it runs one more window at that code for cal_fail (R13). With nominal devices the model's search ends at codes 7 to 62 at the five sign-off corners (the logic bench's corner table), but in a first run of model_mc one sample of 30 at fast_hot ended at 000000 (DR36).
+- A search that ends at 000000 with a count of TARGET_COUNT + 3 or + 4 at 000001 takes 134 clk cycles (67.0 us), past the 60 us of calibration_done, because it runs one more window at that code for cal_fail (R13). Such a part sits at the end of the trim's range, within a few counts of failing. With nominal devices the model's search ends at codes 7 to 62 at the five sign-off corners (the logic bench's corner table), but in a first run of model_mc one sample of 30 at fast_hot ended at 000000 (DR36).
 - The channel testbenches drive vdd from an ideal source, because the transient stops at the comparator's trips when the supply node is behind a resistor.

@@ -149,9 +149,13 @@ module temtrim_cal #(
                     trim[bit_index] <= trim_decided[bit_index];
                     count_clear <= 1'b1;
                     if (count == '0) dead_window <= 1'b1;
-                    // A search that ends at 000000 made its last window at 000001, so one more
-                    // window runs at 000000 and cal_fail is judged on that count.
-                    if (bit_index == 3'd0 && trim_decided == 6'b000000 && !bottom_check) begin
+                    // A search that ends at 000000 made its last window at 000001. A trim step of
+                    // at most 2 % moves the count by less than 2, so a count there of at most the
+                    // target + 2 leaves 000000 within 2 of the target, and one of the target + 5 or
+                    // more leaves it over. Only a count in between runs one more window at 000000,
+                    // and cal_fail is judged on that window's count.
+                    if (bit_index == 3'd0 && trim_decided == 6'b000000 && !bottom_check
+                        && count > COUNT_BITS'(TARGET_COUNT + 2) && count < COUNT_BITS'(TARGET_COUNT + 5)) begin
                         bottom_check <= 1'b1;
                         state        <= SETTLE;
                     end else if (bit_index == 3'd0) begin

@@ -234,17 +234,18 @@ module temtrim_logic_tb;
         #(SCLK_NS / 2);
     endtask
 
-    // a search on the counts in code_counts; one that ends at 000000 runs one more window there,
-    // and the last window must be at the final code
+    // a search on the counts in code_counts; one that ends at 000000 with a count of the target + 3
+    // or + 4 at 000001 runs one more window there, and then the last window must be at 000000
     task automatic code_count_case(input string name, input int expect_trim, input bit expect_fail);
         int cycles;
-        int expect_windows = expect_trim == 0 ? BITS + 1 : BITS;
+        bit bottom = expect_trim == 0 && code_counts[1] > TARGET_COUNT + 2 && code_counts[1] < TARGET_COUNT + 5;
+        int expect_windows = bottom ? BITS + 1 : BITS;
         corner_name = name;
         mode = 1;
         dead_ns = 1.0;
         delay_ns = 0.5;
         run_to_done(cycles);
-        check(cycles == (expect_trim == 0 ? CYCLES_TO_DONE_AT_BOTTOM : CYCLES_TO_DONE),
+        check(cycles == (bottom ? CYCLES_TO_DONE_AT_BOTTOM : CYCLES_TO_DONE),
               $sformatf("done after %0d clk cycles", cycles));
         check(trim == 6'(expect_trim), $sformatf("trim %0d, not %0d", trim, expect_trim));
         check(window_counts.size() == expect_windows,
@@ -253,8 +254,8 @@ module temtrim_logic_tb;
             check(window_counts[i] == code_counts[window_trims[i]],
                   $sformatf("window %0d at %b counted %0d, not %0d", i + 1, window_trims[i], window_counts[i],
                             code_counts[window_trims[i]]));
-        check(window_trims.size() > 0 && window_trims[$] == 6'(expect_trim),
-              $sformatf("last window at %b, not at the final code", window_trims.size() ? window_trims[$] : 6'bx));
+        check(window_trims.size() > 0 && window_trims[$] == 6'(bottom || expect_trim != 0 ? expect_trim : 1),
+              $sformatf("last window at %b", window_trims.size() ? window_trims[$] : 6'bx));
         check(cal_fail === expect_fail, $sformatf("cal_fail %b, not %b", cal_fail, expect_fail));
         mode = 0;
     endtask
@@ -410,10 +411,17 @@ module temtrim_logic_tb;
         // a count at the target in mid-trim is good
         fixed_count_case(TARGET_COUNT, 63, 1'b0);
 
-        // the fail flag on the final code's own count: within 2 at 000001 or 111110 and not at the
+        // the fail flag on the final code's own count at 000000, a trim step moving the count by
+        // less than 2: decided from 000001 at the target + 2 (good) and + 5 (failed), and from one
+        // more window at 000000 after the target + 3 or + 4 there
+        end_step_case(0, TARGET_COUNT + 2, TARGET_COUNT + 1, 1'b0);
+        end_step_case(0, TARGET_COUNT + 5, TARGET_COUNT + 4, 1'b1);
+        end_step_case(0, TARGET_COUNT + 3, TARGET_COUNT + 3, 1'b1);
+        end_step_case(0, TARGET_COUNT + 4, TARGET_COUNT + 2, 1'b0);
+        end_step_case(0, TARGET_COUNT + 3, TARGET_COUNT + 1, 1'b0);
+        end_step_case(0, TARGET_COUNT + 4, TARGET_COUNT + 3, 1'b1);
+        // at 111111 the last window is the final code's own: within 2 at 111110 and not at the
         // end (failed), and the reverse (good)
-        end_step_case(0, TARGET_COUNT + 2, TARGET_COUNT - 3, 1'b1);
-        end_step_case(0, TARGET_COUNT + 3, TARGET_COUNT - 1, 1'b0);
         end_step_case(63, TARGET_COUNT - 1, TARGET_COUNT - 3, 1'b1);
         end_step_case(63, TARGET_COUNT - 3, TARGET_COUNT - 1, 1'b0);
 

@@ -50,7 +50,7 @@ The parent spice/temtrim_analog.spice joins the blocks with kit buffers on the t
 
 The logic holds trim at 100000 and osc_en high while rst_n is low. Two clk edges synchronise the reset release, and the first window starts on the third. For bit k from 5 down to 0, the logic clears the counter, raises osc_run for 16 clk cycles, and counts rising edges of osc in a Gray counter, so that a runt pulse at the end of a window can change the count by one at most. One cycle after the window, it clears bit k if the count is above TARGET_COUNT (80), sets the next trial bit and waits 2 cycles. After bit 0 it lowers osc_en and raises done, 115 clk cycles (57.5 us at most) after reset release.
 
-cal_fail rises with done when any window counted zero, or when the search ends at 000000 or 111111 with the final code's own count more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 ran at 000001, so the logic then runs one more window at 000000 after 2 settle cycles and judges its count. That window costs 19 clk cycles (9.5 us), and done rises 134 clk cycles (67.0 us at most) after reset release.
+cal_fail rises with done when any window counted zero, or when the search ends at 000000 or 111111 with the final code's own count more than 2 from TARGET_COUNT. The last trial of a search that ends at 000000 ran at 000001. One trim step moves the count by less than 2, so a count there of at most TARGET_COUNT + 2 or at least TARGET_COUNT + 5 decides the flag. After TARGET_COUNT + 3 or + 4, the logic runs one more window at 000000 after 2 settle cycles and judges its count; done then rises 134 clk cycles (67.0 us) after reset release instead of 115.
 
 A rising edge of cal_start after done reruns the search without touching the shift register or the code latch. cal_start passes two clk flip-flops, and on the third clk edge after it rises the logic lowers done and cal_fail, sets trim to 100000 and raises osc_en. The first window starts 6 clk cycles (3 us) later, as long after osc_en rises as in the channel testbench's first search after power-on, to let the comparator power up and the master settle at the reset trim. Only the logic bench runs a recalibration. done rises 121 clk cycles (60.5 us at most) after cal_start rises. An edge during a search is ignored, so that done always ends one whole search, and a cal_start held high through reset starts nothing. The code latch holds its code while done is low and takes the word when done rises, if latch is low, because a step of the splitter's load during a window moves the oscillator's copy on the shared gate line.
 
