@@ -65,6 +65,42 @@ Recalibration
 
 A rising edge of cal_start after done calibrates again without a reset. The shift register's word and the splitter code are kept, so the bias moves only with the master's trim. cal_start is synchronised by two clk flip-flops, and on the third clk edge after it rises the logic lowers done and cal_fail, sets trim to 100000 and raises osc_en. The first window starts 6 clk cycles (3 us) later, as long after osc_en rises as in the channel bench's first calibration after power-on, to let the comparator power up and the master settle at the reset trim. done rises 121 clk cycles (60.5 us) after cal_start rises (logic bench). Hold cal_start low and then high for at least 2 clk cycles each. A recalibration has been simulated in the logic bench only, not with the analog blocks.
 
+While a recalibration searches, the master, and every bias with it, steps to the current of each trial code for 9 us (settle and window) and ends at the code found, where it stays until the next calibration. The table gives the trial codes' currents against the final one at each corner, from the trim bench's currents at the codes that the channel bench found (schematic, clean-clone run of commit 7e08a25, 2026-12-25). The bias settles to each step as a code step of the same size would (Bias settling, below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final code
+     - Trial codes
+     - Lowest trial
+     - Highest trial
+   * - typical
+     - 42
+     - 32, 48, 40, 44, 42, 43
+     - -11.7 %
+     - +8.6 %
+   * - slow_cold
+     - 63
+     - 32, 48, 56, 60, 62, 63
+     - -35.3 %
+     - 0.0 %
+   * - fast_hot
+     - 10
+     - 32, 16, 8, 12, 10, 11
+     - -1.8 %
+     - +25.4 %
+   * - slow_lowres_hot
+     - 26
+     - 32, 16, 24, 28, 26, 27
+     - -9.5 %
+     - +6.5 %
+   * - fast_highres_cold
+     - 53
+     - 32, 48, 56, 52, 54, 53
+     - -24.8 %
+     - +4.9 %
+
 A cal_start edge during a search is ignored, so that done always ends one whole search. A cal_start held high through reset starts nothing, and the next calibration needs a new rising edge.
 
 A code written while a search runs is not passed to the splitter until done rises, because a step of the splitter's load moves the oscillator's copy of the master on their shared gate line and can change the count of the window in progress.
