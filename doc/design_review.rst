@@ -242,7 +242,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - DR38
      - After calibration the logic holds the trim, and the master's core is PTAT over rppd: with the trim frozen at the code found at 27 C, the current moves -8.39 to -8.66 % at 0 C and +13.33 to +14.67 % at 70 C over the five corners' process and supply, about +0.32 %/K, so a part calibrated at one end of the range leaves the ±8 % band at the other.
      - risks
-     - None in the circuit: the specification quotes the current after calibration at each corner. The datasheet gives the drift and tells the user to pulse rst_n after the temperature has moved.
+     - None in the circuit: the specification quotes the current after calibration at each corner. The datasheet gives the drift and tells the user to raise cal_start after the temperature has moved.
      - model_drift bench (model/drift.py): the model's code from the trim and oscillator runs at 27 C, then the trim sweep at 0 and 70 C
      - Stated in the datasheet (signoff sim of model_drift at five corners, 2026-12-24; schematic).
    * - R8
