@@ -8,10 +8,8 @@ XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
 
-* Sink the comparator bias through an NMOS mirror
-Ibias vdd nref 10u
-XMnref nref nref 0 0 sg13_lv_nmos w=4u l=4u
-XMnout icomp nref 0 0 sg13_lv_nmos w=4u l=4u
+* Sink the comparator bias into a master at the corner's calibrated code
+.include benches/comparator_bias.inc
 
 * Drive the 0.4 V reference through its source impedance
 Vref ref_source 0 0.4
@@ -46,6 +44,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(trip) v(osc) v(chop)
+.include benches/calibrate.ctl
 tran 10p 320n
 wrdata comparator.txt v(ramp) v(trip) v(osc) v(chop)
 .endc

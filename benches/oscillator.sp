@@ -22,10 +22,8 @@ XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
 * node bare, 2 of 90 mismatch samples of model_mc stopped with 'timestep too small' at mref
 Cmref mref vdd 2p
 
-* Sink the comparator bias through an NMOS mirror
-Ibias vdd nref 10u
-XMnref nref nref 0 0 sg13_lv_nmos w=4u l=4u
-XMnout icomp nref 0 0 sg13_lv_nmos w=4u l=4u
+* Sink the comparator bias into a master at the corner's calibrated code
+.include benches/comparator_bias.inc
 
 * Drive the 0.4 V reference through its source impedance
 Vref ref_source 0 0.4
@@ -50,6 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(osc) i(vcomp) i(vramp) @n.xmrep.nsg13_lv_pmos[ids]
+.include benches/calibrate.ctl
 
 * Chop low
 tran 5n 1600n

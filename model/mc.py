@@ -16,6 +16,13 @@ sample's mismatch, and feeds their figures through the model:
 and prints the search's code, each window's count, trimmed_ua (the master current at that code
 times bias_gain, the channel's trimmed_ua), bias_gain and error_pct, trimmed_ua against 10 uA times
 the corner's MIM scale. Exits non-zero when a simulation or a figure fails.
+
+The oscillator testbench sinks its comparator's bias into a master instance of its own, with osc_en
+high, as the channel does. Its control block sets that master's trim before the transients with the
+search of benches/calibrate.ctl, to the code whose splitter input current is nearest 10 uA times the
+MIM scale, so the comparator runs near the current that it has in a calibrated channel. The ramp's
+charging current stays the testbench's own reference, which this command sets to each of
+OSC_CURRENTS_UA.
 """
 import dataclasses
 import os
@@ -38,12 +45,34 @@ BIAS_TRIM = ".param trim_code=32"
 # the channel decks take the same tolerance for the same reason.
 OPTIONS = ".options reltol=1e-4"
 TIMEOUT_S = 600
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+LIBRARY = re.compile(r"^\s*\.lib\b", re.IGNORECASE)
+NESTING = 4
 
 
-def deck_text(bench, header, netlist, replace=None):
-    """A testbench's deck with the sample's header and netlist after its title line, and one line
-    replaced where replace = (old, new) names a line that the deck holds once."""
-    lines = bench.read_text().splitlines()
+def inlined(path, root, depth=0):
+    """A deck's lines with each .include replaced by the lines of that file, named from the
+    project's root, as signoff places them in its own runs."""
+    if depth > NESTING:
+        raise ModelError(f"{path} is included more than {NESTING} files deep")
+    if not path.is_file():
+        raise ModelError(f"{path} does not exist")
+    lines = []
+    for line in path.read_text().splitlines():
+        if LIBRARY.match(line):
+            raise ModelError(f"{path} loads a library of its own, which the sample's header replaces")
+        match = INCLUDE.match(line)
+        if match is None:
+            lines.append(line)
+        else:
+            lines += inlined(root / match[1].strip("\"'"), root, depth + 1)
+    return lines
+
+
+def deck_text(bench, header, netlist, replace=None, root=None):
+    """A testbench's deck with the sample's header and netlist after its title line, its includes
+    inlined, and one line replaced where replace = (old, new) names a line that the deck holds once."""
+    lines = inlined(bench, Path.cwd() if root is None else root)
     if replace is not None:
         old, new = replace
         if lines.count(old) != 1:
@@ -52,19 +81,23 @@ def deck_text(bench, header, netlist, replace=None):
     if not lines or not lines[0].strip():
         raise ModelError(f"{bench} has no title line")
     body = "\n".join(lines[1:])
-    if ".include" in body.lower() or ".lib" in body.lower():
-        raise ModelError(f"{bench} includes files of its own, which this command does not place")
     return f"{lines[0]} (model_mc)\n.include {header}\n.include {netlist}\n{OPTIONS}\n{body}\n"
 
 
 def simulate(bench, name, root, work, header, netlist, replace=None):
     deck = work / f"{name}.sp"
-    deck.write_text(deck_text(root / "benches" / f"{bench}.sp", header, netlist, replace))
-    print(f"{bench}: running {deck}", file=sys.stderr)
+    deck.write_text(deck_text(root / "benches" / f"{bench}.sp", header, netlist, replace, root))
+    return run_deck(deck, TIMEOUT_S)
+
+
+def run_deck(deck, timeout_s):
+    """ngspice's log of a deck run in its own folder, refused when the run stopped or reported an error."""
+    work = deck.parent
+    print(f"{deck.stem}: running {deck}", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                          timeout=TIMEOUT_S)
+                          timeout=timeout_s)
     log = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(log)
+    (work / f"{deck.stem}.log").write_text(log)
 
     # a stopped transient can exit with 0 and leave a short table
     stops = [line for line in log.splitlines() if "timestep too small" in line.lower()]
