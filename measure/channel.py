@@ -74,3 +74,44 @@ def timepoints(time):
     if len(time) < 2 or not np.all(np.diff(time) > 0):
         raise waves.MeasureError("time is not strictly increasing: the record was interpolated or garbled")
     return len(time)
+
+
+def windows(table, vdd):
+    """Start and stop of each count window, while osc_run is high."""
+    time = waves.column(table, "time")
+    run = waves.column(table, "v(osc_run)")
+    if run[0] > vdd / 2 or run[-1] > vdd / 2:
+        raise waves.MeasureError("osc_run is high at an end of the record, so a window is cut")
+    starts = waves.crossings(time, run, vdd / 2, "rise")
+    stops = waves.crossings(time, run, vdd / 2, "fall")
+    if len(starts) != TRIM_BITS or len(stops) != TRIM_BITS:
+        raise waves.MeasureError(f"osc_run rises {len(starts)} and falls {len(stops)} times, "
+                                 f"not once for each of the {TRIM_BITS} trim bits")
+    return list(zip(starts, stops))
+
+
+def window_counts(table, vdd):
+    """Rising edges of osc_clk in each window, as the logic counts them."""
+    edges = waves.crossings(waves.column(table, "time"), waves.column(table, "v(osc_clk)"), vdd / 2, "rise")
+    return [int(np.count_nonzero((edges > start) & (edges < stop))) for start, stop in windows(table, vdd)]
+
+
+def window_trials(table, vdd):
+    """The trim code on trial in each window, read at its middle."""
+    return [trim_code(table, (start + stop) / 2, vdd) for start, stop in windows(table, vdd)]
+
+
+def check_decisions(counts, trials, final_code, target):
+    """Refuse counts that do not give the logic's decisions: window k tries bit 5 - k, which stays
+    set in the next trial (or the final code) only when the count is at most the target."""
+    if len(counts) != TRIM_BITS or len(trials) != TRIM_BITS:
+        raise waves.MeasureError(f"{len(counts)} counts and {len(trials)} trials, not {TRIM_BITS} of each")
+    following = list(trials[1:]) + [final_code]
+    for window, (count, trial, after) in enumerate(zip(counts, trials, following)):
+        bit = TRIM_BITS - 1 - window
+        if not (trial >> bit) & 1:
+            raise waves.MeasureError(f"window {window + 1} tries {trial:06b}, with trim bit {bit} clear")
+        kept = bool((after >> bit) & 1)
+        if kept != (count <= target):
+            raise waves.MeasureError(f"window {window + 1} counts {count} against {target}, but the logic "
+                                     f"{'kept' if kept else 'cleared'} trim bit {bit}")

@@ -106,3 +106,70 @@ def test_idle_window_must_follow_done():
     table["v(done)"] = square(table["time"], [(62.5e-6, 1)])
     with pytest.raises(waves.MeasureError, match="before done"):
         channel.figures(table, VDD, 1.0)
+
+
+# Six windows of 8 us, 1.5 us apart, with trials that follow these counts against 80
+COUNTS = [81, 79, 80, 82, 78, 80]
+TRIALS = [0b100000, 0b010000, 0b011000, 0b011100, 0b011010, 0b011011]
+FINAL = 0b011011
+WINDOWS = [(2.5e-6 + 9.5e-6 * k, 10.5e-6 + 9.5e-6 * k) for k in range(6)]
+
+
+def counted_record(counts=COUNTS, trials=TRIALS, final=FINAL):
+    """osc_clk pulses of 20 ns spread over each window, one that rises before each window and falls
+    in it, and two stray pulses between windows."""
+    time = np.linspace(0, 64e-6, 640001)
+    pulses = [(1.0e-6, 1.02e-6), (11.5e-6, 11.52e-6)]
+    for (start, stop), count in zip(WINDOWS, counts):
+        spacing = (stop - start) / (count + 1)
+        pulses.append((start - 10e-9, start + 10e-9))
+        pulses += [(start + spacing * n, start + spacing * n + 20e-9) for n in range(1, count + 1)]
+    table = {"time": time, "v(osc_run)": square(time, WINDOWS), "v(osc_clk)": square(time, pulses)}
+    for bit in range(6):
+        level = np.full_like(time, VDD * ((final >> bit) & 1))
+        for (_, stop), trial in reversed(list(zip(WINDOWS, trials))):
+            level[time < stop + 0.5e-6] = VDD * ((trial >> bit) & 1)
+        table[f"v(trim{bit})"] = level
+    return table
+
+
+def test_window_counts_known_answer():
+    table = counted_record()
+    assert channel.window_counts(table, VDD) == COUNTS
+    assert channel.window_trials(table, VDD) == TRIALS
+    channel.check_decisions(COUNTS, TRIALS, FINAL, 80)
+
+
+def test_window_counts_skip_edges_outside_the_windows():
+    table = counted_record()
+    table["v(osc_run)"] = square(table["time"], [(start, start + 4e-6) for start, _ in WINDOWS])
+    counts = channel.window_counts(table, VDD)
+    assert all(abs(count - full / 2) <= 1 for count, full in zip(counts, COUNTS))
+
+
+@pytest.mark.parametrize("change", ["no clock", "no run", "run high at the start", "five windows"])
+def test_window_counts_refuse(change):
+    table = counted_record()
+    time = table["time"]
+    if change == "no clock":
+        del table["v(osc_clk)"]
+    elif change == "no run":
+        del table["v(osc_run)"]
+    elif change == "run high at the start":
+        table["v(osc_run)"] = square(time, [(0, WINDOWS[0][1])] + WINDOWS[1:])
+    else:
+        table["v(osc_run)"] = square(time, WINDOWS[:5])
+    with pytest.raises(waves.MeasureError):
+        channel.window_counts(table, VDD)
+
+
+@pytest.mark.parametrize("counts, trials, final", [
+    ([80] + COUNTS[1:], TRIALS, FINAL),                       # 80 keeps bit 5, which the next trial cleared
+    (COUNTS[:4] + [81, 80], TRIALS, FINAL),                   # 81 clears bit 1, which the next trial kept
+    (COUNTS, TRIALS, 0b011010),                               # the last window's 80 must keep bit 0
+    (COUNTS, [0b100000, 0b000000] + TRIALS[2:], FINAL),       # the second window does not try bit 4
+    (COUNTS[:5], TRIALS[:5], FINAL),
+])
+def test_check_decisions_refuses(counts, trials, final):
+    with pytest.raises(waves.MeasureError):
+        channel.check_decisions(counts, trials, final, 80)
