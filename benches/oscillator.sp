@@ -13,11 +13,18 @@ Vdd vdd 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vramp vdd_ramp 0 {vdd}
 
-* Feed the ramp through a PMOS mirror and the replica device
+* Feed the ramp through a PMOS mirror, the replica device and the master's enable switch
+* Load the path with the channel's wire estimates too (3 fF, 2 fF and 15 fF on the ramp). Without the
+* switch and the wires the period read 1.1 % short of the channel's, and the model counted one edge
+* more than the channel in every window at typical and fast_hot.
 Iref mref 0 10u
 XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMrep replica_out 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMswitch replica_out vdd ramp 0 sg13_lv_nmos w=4u l=0.13u
+Cwmout mout 0 3f
+Cwreplica replica_out 0 2f
+Cwramp ramp 0 15f
 * Hold the mirror's gate as the master's gate line holds the copy's in the channel: with the gate
 * node bare, 2 of 90 mismatch samples of model_mc stopped with 'timestep too small' at mref
 Cmref mref vdd 2p
