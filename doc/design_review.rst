@@ -224,9 +224,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - DR35
      - The model's agreement with the transistors needs the channel deck inside the model bench at every corner: five more channel runs of about 24 CPU-minutes each, on a sign-off that is already at 432 to 469 CPU-minutes against 200.
      - blocks
-     - Not built. The model's equations, its trim law and its replay of the search are built and tested; from the block figures alone it ends one trim code below the channel at typical (code 40 for 41).
-     - tests/test_model.py; model_trim
-     - Open: model_agreement, the model bench and the frozen-trim drift are on signoff/pending; model_mc is built (DR36).
+     - The model bench (model/agreement.py) runs the trim sweep, the oscillator bench at 9 and 11 uA in both chop states and the bias gain deck, fits the model from them alone, then runs the channel deck and prints error_pct, both codes and each window's counts. Its channel run is the channel bench's, so the CPU cost stands.
+     - model bench, row model_agreement; tests/test_model_agreement.py
+     - Met at the two corners run: error_pct +0.001 % at typical and -0.009 % at fast_hot, the channel's code and counts in every window (signoff sim of the model bench, 2026-12-25). The other three corners were not run. The CPU budget stays on signoff/pending.
    * - DR36
      - Four channel samples at three corners can't state the calibrated current's yield. Fed through the model, each mismatch sample's own trim sweep and oscillator runs give the calibrated error at 3 sigma: -9.56 % at typical (mean -1.42 %, sigma 2.71 %), -9.56 % at slow_cold and -8.48 % at fast_hot, against the ±8 % of the master current's row. At slow_cold 2 samples of 30 end at trim 63, and at fast_hot 1 ends at trim 0.
      - risks
@@ -278,9 +278,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks
-     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The bench bias and the flag are not built yet.
-     - model_mc; tests/test_model_mc.py
-     - Model part fixed; the bench bias and the flag are open in signoff/pending (r13_bench_bias).
+     - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The comparator and oscillator benches sink the comparator's bias into a master instance of their own with osc_en high. Before the transients, the trim search of the other master benches sets its trim to the code whose splitter input current is nearest 10 uA times the MIM scale. The flag is not built yet.
+     - comparator and oscillator benches, model_mc, model bench; tests/test_model_mc.py, tests/test_model_agreement.py
+     - Model part and bench bias fixed. The search finds code 40 at typical (10.01 uA) and 6 at fast_hot (9.00 uA), where the channel calibrates to 42 and 10. The comparator delay moved from 1.61 to 1.59 ns at typical and from 1.94 to 1.98 ns at fast_hot (1.96 ns with the trim at the channel's code 10, scratch run), the oscillator period from 101.15 to 101.13 ns and from 91.12 to 91.18 ns, and its dead time from 3.02 to 3.00 ns and from 2.84 to 2.90 ns (signoff sim of both benches before and after, 2026-12-25). The flag is open in signoff/pending (r13_bench_bias).
 
 Changes to the plan
 -------------------

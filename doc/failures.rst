@@ -259,3 +259,12 @@ The channel testbenches' clk is a pulse of 100 ps edges through a kit buffer, an
 - A sine through the logic's input bridge took 15,944 timepoints over the 12 us and 101,699 over a whole channel run at typical (signoff sim, code 42 and 10.224 uA as before). In the next clean-clone run (commit c23402a) slow_lowres_hot sample 4 stopped with the same error at 39.5 us while nine other channel runs had finished, and the run was ended.
 
 The pulse clock through a kit buffer ran all 18 channel runs of the clean-clone run of commit 16108fc, so it stays; the cost it adds stands in the channel's timepoint row of signoff/pending.
+
+Model one edge above the channel in every window
+------------------------------------------------
+
+The model bench's first runs (`signoff sim signoff/temtrim.toml model --corner typical,fast_hot`, 2026-12-25) gave error_pct of -1.28 % at typical (model code 41 against the channel's 42) and -1.81 % at fast_hot (8 against 10). At each of the channel's twelve trial codes the model counted one edge more than the channel. At fast_hot the fifth window decided differently (81 against the channel's 80 at code 10), and the last window, one code lower than the channel's, took the model to code 8.
+
+The charging current was not the cause. A master at code 42 feeding the ramp and comparator directly (scratch run, typical) charged the ramp with 10.278 uA, against the model's 10.279 uA from the trim sweep and the copy match, but its period was 99.01 ns, against the channel's 99.07 ns and the model's 97.94 ns. The oscillator testbench fed the ramp straight from the replica device. In the channel the master's enable switch sits between the replica and the ramp, and the parent puts a 15 fF wire estimate on the ramp node, which together add about 11 fC to the charge at the trip. With the switch and the wire estimates in the oscillator testbench (scratch runs at fast_hot), the model's period at each of the channel's six trial codes came within 0.14 % of the channel's, and every count was equal.
+
+The oscillator testbench now feeds its ramp through a copy of the master's switch and carries the channel's wire estimates on that path. Its period rose from 101.13 to 102.25 ns at typical and from 91.18 to 92.30 ns at fast_hot. The model bench then gave error_pct of +0.001 % at typical and -0.009 % at fast_hot, with the channel's code and the channel's count in every window at both corners.

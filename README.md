@@ -15,7 +15,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): the model's agreement bench is not built yet, and a channel run still takes several times the timepoints budgeted. The user guide is doc/datasheet.rst.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): a channel run still takes several times the timepoints budgeted, and the model's agreement with the channel has been run at two of the five corners. The user guide is doc/datasheet.rst.
 
 ## Using it
 
@@ -101,13 +101,24 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, ex
 | flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic) | met |
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
-| model_agreement | -2 to 2 % | not built | open |
+| model_agreement | -2 to 2 % | -0.009 % at fast_hot, +0.001 % at typical (signoff sim of the model bench at these two corners, see below) | met where run |
 | channel_timepoints (own) | 120,000 | 109,380 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
 | model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +6.53 % at fast_hot (least -2.23 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The dead time of the oscillator is 2.84 ns at typical (signoff sim of the oscillator bench, 2026-12-25), just over the plan's 2.8 ns; the blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+
+### Model against the channel
+
+The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at both corners. The figures come from `signoff sim signoff/temtrim.toml model --corner typical,fast_hot` on commit d935713 (2026-12-25, nominal devices, extracted splitter, 36.6 CPU-minutes for both corners). The other three corners were not run.
+
+| Corner | Model code | Channel code | Model current | Channel current | error_pct | Counts in windows 1 to 6, model and channel |
+|---|---|---|---|---|---|---|
+| typical | 42 | 42 | 10.224 uA | 10.224 uA | +0.001 % | 71 87 78 82 80 81 |
+| fast_hot | 10 | 10 | 9.532 uA | 9.533 uA | -0.009 % | 100 85 79 82 80 81 |
+
+The fifth window is the closest decision at both corners: it counts exactly TARGET_COUNT (80), so one more edge there would end the search one code lower. Before the oscillator bench fed its ramp through the master's switch, the model counted one edge more than the channel in every window and ended at code 41 (-1.28 %) and 8 (-1.81 %) (doc/failures.rst).
 
 ## The drawn splitter
 
@@ -115,7 +126,7 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 7e08a25 (clean clone, empty HOME, 8 cores, 2026-12-25) took 77.2 minutes and 609.5 CPU-minutes (36,421 s user and 152 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN: one of the 20 stress runs (fast_hot sample 3) stops with 'timestep too small' at 16.54 us, as in the run of commit 16108fc (86.0 minutes, 676.8 CPU-minutes, on the same circuits), so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The bench-by-bench shares of this run were not measured.
+The whole of `.ci/run` on commit 7e08a25 (clean clone, empty HOME, 8 cores, 2026-12-25) took 77.2 minutes and 609.5 CPU-minutes (36,421 s user and 152 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN: one of the 20 stress runs (fast_hot sample 3) stops with 'timestep too small' at 16.54 us, as in the run of commit 16108fc (86.0 minutes, 676.8 CPU-minutes, on the same circuits), so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The model bench, built after that run, adds a channel run at each of the five corners: with its block runs it took 36.6 CPU-minutes for typical and fast_hot together. The bench-by-bench shares of this run were not measured.
 
 A channel run at typical takes 109,382 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
@@ -135,4 +146,4 @@ A fourth attempt (scratch runs, 2026-12-25; doc/failures.rst) found the stops at
 
 Each row of the specification has a testbench in benches/, a plain ngspice deck that writes its waveforms. benches/post.py then prints the figures, using the measurements in measure/, which have their own tests in tests/: known answers, worst cases in both orders, and garbled or missing inputs that must fail. The configuration signoff/temtrim.toml includes the specification's limits and adds the project's own rows from the design review (doc/design_review.rst); signoff/splitter.toml does the same for the drawn splitter. The planted faults are patches under tests/faults/ that signoff applies to a copy of the project. Design failures met on the way are in doc/failures.rst.
 
-The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's Monte Carlo (model_mc, model/mc.py) runs the trim sweep, the oscillator testbench at 9 and 11 uA in both chop states and the bias-gain deck (benches/bias_gain.sp) on each mismatch sample's netlist, fits the model with one comparator offset for each chop state, reads the copy match at the calibrated code and prints the error of the user copy on vbn; 30 samples at typical, slow_cold and fast_hot take about 58 CPU-minutes (39 s a sample). The stress bench (benches/stress.sp) runs the ramp and comparator fed by the master for 20 us with chop toggled every 16 osc edges, at the channel decks' tolerances, at every corner with four mismatch samples, and prints the trips, the timepoints and the comparator's and ramp's supply after osc_en falls. model_drift (model/drift.py) finds the model's code from the trim and oscillator runs at 27 C and reads the trim sweep at that code at 0 and 70 C. The noise bench (benches/noise.sp, measure/noise.py) calibrates the master, sets full scale and runs .noise on a user copy's current on vbn; its figures are an estimate, since ngspice's transient devices are silent. No row holds these two benches' figures; the datasheet quotes them with their runs. The model's agreement bench is not built yet; it stands in signoff/pending with the rows that are not met.
+The logic bench (tb/run.py) builds its corner table from the model (model/tb_corners.py, from the block figures in model/block_figures.csv, which model/collect.py wrote from a signoff sim run) and runs tb/temtrim_logic_tb.sv and the reset test tb/temtrim_reset_tb.sv in Icarus. The flow bench (flow/run.py) runs the kit's stock OpenROAD flow on the logic with flow/config.mk and times the routed design at the slow and fast Liberty corners with flow/sta.tcl. The planted faults sar_decision (logic bench) and trim_segment_units_model (model_trim) come with them. The model's Monte Carlo (model_mc, model/mc.py) runs the trim sweep, the oscillator testbench at 9 and 11 uA in both chop states and the bias-gain deck (benches/bias_gain.sp) on each mismatch sample's netlist, fits the model with one comparator offset for each chop state, reads the copy match at the calibrated code and prints the error of the user copy on vbn; 30 samples at typical, slow_cold and fast_hot take about 58 CPU-minutes (39 s a sample). The stress bench (benches/stress.sp) runs the ramp and comparator fed by the master for 20 us with chop toggled every 16 osc edges, at the channel decks' tolerances, at every corner with four mismatch samples, and prints the trips, the timepoints and the comparator's and ramp's supply after osc_en falls. model_drift (model/drift.py) finds the model's code from the trim and oscillator runs at 27 C and reads the trim sweep at that code at 0 and 70 C. The noise bench (benches/noise.sp, measure/noise.py) calibrates the master, sets full scale and runs .noise on a user copy's current on vbn; its figures are an estimate, since ngspice's transient devices are silent. No row holds these two benches' figures; the datasheet quotes them with their runs. The model bench (model/agreement.py) runs the same three kinds of block deck on the corner's netlist, fits the model from them alone, and then runs the channel deck (benches/channel.sp with benches/channel.inc, read when it runs, with the channel bench's tolerances, stop time and logic) in its own folder. It prints error_pct, both codes and each window's counts and margins. The channel's counts must give the decisions that its logic took, or the run fails. A run costs about as much as a channel run.
