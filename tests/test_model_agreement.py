@@ -1,5 +1,8 @@
 """Known answers and refusals of the model's agreement bench (model/agreement.py)"""
 import dataclasses
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -178,3 +181,29 @@ def test_oscillator_deck_inlines_the_master_bias_and_its_search():
     assert not any(line.lower().startswith(".include") for line in lines[3:])
     assert any(line.startswith("Xmaster ") and " icomp " in line for line in lines)
     assert text.index("foreach bit 5 4 3 2 1 0") < text.index("tran 5n 1600n")
+
+
+def test_channel_run_refuses_a_stopped_transient(tmp_path, monkeypatch):
+    work = project(tmp_path)
+
+    def run(command, cwd, **_):
+        return subprocess.CompletedProcess(command, 0, stdout="doAnalyses: TRAN:  Timestep too small\n", stderr="")
+    monkeypatch.setattr(mc.subprocess, "run", run)
+    with pytest.raises(ModelError, match="stopped"):
+        agreement.channel_run(tmp_path, work, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_channel_run_refuses_a_missing_record(tmp_path, monkeypatch):
+    work = project(tmp_path)
+    monkeypatch.setattr(mc.subprocess, "run",
+                        lambda command, cwd, **_: subprocess.CompletedProcess(command, 0, stdout="", stderr=""))
+    with pytest.raises(MeasureError, match="missing"):
+        agreement.channel_run(tmp_path, work, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_command_fails_without_its_environment(tmp_path):
+    environment = {"PATH": os.environ["PATH"], "PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, "-m", "model.agreement"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "model: 'SIGNOFF_DIR' is not set" in done.stderr
