@@ -13,19 +13,24 @@ Vdd vdd 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vramp vdd_ramp 0 {vdd}
 
-* Feed the ramp through a PMOS mirror and the replica device
+* Feed the ramp through a PMOS mirror, the replica device and the master's enable switch
+* Load the path with the channel's wire estimates too (3 fF, 2 fF and 15 fF on the ramp). Without the
+* switch and the wires the period read 1.1 % short of the channel's, and the model counted one edge
+* more than the channel in every window at typical and fast_hot.
 Iref mref 0 10u
 XMref mref mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XMout mout mref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-XMrep ramp 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMrep replica_out 0 mout vdd sg13_lv_pmos w=10u l=5u
+XMswitch replica_out vdd ramp 0 sg13_lv_nmos w=4u l=0.13u
+Cwmout mout 0 3f
+Cwreplica replica_out 0 2f
+Cwramp ramp 0 15f
 * Hold the mirror's gate as the master's gate line holds the copy's in the channel: with the gate
 * node bare, 2 of 90 mismatch samples of model_mc stopped with 'timestep too small' at mref
 Cmref mref vdd 2p
 
-* Sink the comparator bias through an NMOS mirror
-Ibias vdd nref 10u
-XMnref nref nref 0 0 sg13_lv_nmos w=4u l=4u
-XMnout icomp nref 0 0 sg13_lv_nmos w=4u l=4u
+* Sink the comparator bias into a master at the corner's calibrated code
+.include benches/comparator_bias.inc
 
 * Drive the 0.4 V reference through its source impedance
 Vref ref_source 0 0.4
@@ -50,6 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(osc) i(vcomp) i(vramp) @n.xmrep.nsg13_lv_pmos[ids]
+.include benches/calibrate.ctl
 
 * Chop low
 tran 5n 1600n
