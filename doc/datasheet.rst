@@ -133,6 +133,9 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
    * - Supply current while calibrating at full scale
      - 150.1 uA at typical
      - schematic, channel bench, clean-clone run of 2026-12-25
+   * - Supply current after done at full scale
+     - 82.7 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing; the comparator and ramp draw 0.034 uA of it)
+     - schematic, channel bench and stress bench, clean-clone run of 2026-12-25
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
