@@ -171,7 +171,52 @@ The calibrated error at 3 sigma comes from the model, not from channel runs: eac
 
 The master's current rises about 0.32 %/K with the trim frozen (its core is PTAT over the rppd resistor), so the calibration holds at the temperature where it ran: a part calibrated at 27 C is 8.4 to 8.7 % low at 0 C and 13.3 to 14.7 % high at 70 C. Raise cal_start to calibrate again after the temperature has moved (see Recalibration); the code is kept, but the bias steps with the master while the trim searches (60.5 us). The noise figure is the current noise of one user copy (6 um by 8 um on vbn, drain at 0.3 V) after calibration at full scale, from .noise with the supply as input; the kit's rppd resistor does make noise in .noise (a scratch run of one rppd of 5.2 kOhm at 10 uA gave 9.30 nV per root hertz at 1 MHz against 9.28 for its 4kTR, and flicker noise below), but the master resistors' share of the bias noise was not split out.
 
-Not made yet, and so not quoted: the model's agreement with the channel at each corner.
+Model against transistors
+-------------------------
+
+The model (model/) fits its parameters at each corner from that corner's trim sweep, oscillator runs at two currents in both chop states and bias gain deck, replays the search, and is set beside the whole channel at the same corner (model bench, nominal devices, extracted splitter). Both tried the same trial codes and counted the same edges in every window at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, model and channel
+     - Model
+     - Channel
+     - Model against channel
+     - Counts in windows 1 to 6
+   * - typical
+     - 42
+     - 10.224 uA
+     - 10.224 uA
+     - +0.001 %
+     - 71, 87, 78, 82, 80, 81
+   * - slow_cold
+     - 63
+     - 11.182 uA
+     - 11.190 uA
+     - -0.067 %
+     - 53, 64, 72, 77, 79, 80
+   * - fast_hot
+     - 10
+     - 9.532 uA
+     - 9.533 uA
+     - -0.009 %
+     - 100, 85, 79, 82, 80, 81
+   * - slow_lowres_hot
+     - 26
+     - 10.269 uA
+     - 10.285 uA
+     - -0.154 %
+     - 85, 73, 79, 82, 80, 81
+   * - fast_highres_cold
+     - 53
+     - 10.244 uA
+     - 10.243 uA
+     - +0.005 %
+     - 61, 75, 84, 79, 82, 80
+
+typical and fast_hot come from a signoff sim run of the model bench on 2026-12-25 (commit d935713), the other three from one on commit b2db087, with the same circuits and benches. At every corner one window counts exactly TARGET_COUNT (80), so one edge more in that window would end the search one code lower, about 1.6 % less current.
 
 Bias copies
 -----------

@@ -107,7 +107,7 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, ex
 | flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic) | met |
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
-| model_agreement | -2 to 2 % | -0.009 % at fast_hot, +0.001 % at typical (signoff sim of the model bench at these two corners, see below) | met where run |
+| model_agreement | -2 to 2 % | -0.154 % at slow_lowres_hot; -0.067 to +0.005 % at the other corners (signoff sim of the model bench, see below) | met |
 | channel_timepoints (own) | 120,000 | 109,380 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
@@ -117,14 +117,17 @@ The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_h
 
 ### Model against the channel
 
-The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at both corners. The figures come from `signoff sim signoff/temtrim.toml model --corner typical,fast_hot` on commit d935713 (2026-12-25, nominal devices, extracted splitter, 36.6 CPU-minutes for both corners). The other three corners were not run.
+The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at every corner. The figures come from `signoff sim signoff/temtrim.toml model --corner typical,fast_hot` on commit d935713 (2026-12-25, nominal devices, extracted splitter, 36.6 CPU-minutes for both corners) and from the same command at slow_cold, slow_lowres_hot and fast_highres_cold on commit b2db087 (18.9 to 19.6 minutes a corner, three side by side).
 
 | Corner | Model code | Channel code | Model current | Channel current | error_pct | Counts in windows 1 to 6, model and channel |
 |---|---|---|---|---|---|---|
 | typical | 42 | 42 | 10.224 uA | 10.224 uA | +0.001 % | 71 87 78 82 80 81 |
 | fast_hot | 10 | 10 | 9.532 uA | 9.533 uA | -0.009 % | 100 85 79 82 80 81 |
+| slow_cold | 63 | 63 | 11.182 uA | 11.190 uA | -0.067 % | 53 64 72 77 79 80 |
+| slow_lowres_hot | 26 | 26 | 10.269 uA | 10.285 uA | -0.154 % | 85 73 79 82 80 81 |
+| fast_highres_cold | 53 | 53 | 10.244 uA | 10.243 uA | +0.005 % | 61 75 84 79 82 80 |
 
-The fifth window is the closest decision at both corners: it counts exactly TARGET_COUNT (80), so one more edge there would end the search one code lower. Before the oscillator bench fed its ramp through the master's switch, the model counted one edge more than the channel in every window and ended at code 41 (-1.28 %) and 8 (-1.81 %) (doc/failures.rst).
+At every corner one window counts exactly TARGET_COUNT (80), the fifth or the sixth, so one more edge there would end the search one code lower. Before the oscillator bench fed its ramp through the master's switch, the model counted one edge more than the channel in every window and ended at code 41 (-1.28 %) and 8 (-1.81 %) (doc/failures.rst).
 
 ## The drawn splitter
 
