@@ -16,7 +16,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): a channel run still takes several times the timepoints budgeted, and the model's agreement with the channel has been run at two of the five corners. The user guide is doc/datasheet.rst.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): a channel run still takes several times the timepoints budgeted, so the whole sign-off takes about three times its CPU budget, and a few buffer rows are missed at single corners or codes. The user guide is doc/datasheet.rst.
 
 ## Using it
 
