@@ -142,8 +142,10 @@ def settle_figures(table, up_time, down_time):
     return {
         "time_us": 1e6 * max(n_up, p_up), "n_time_us": 1e6 * n_up, "p_time_us": 1e6 * p_up,
         "overshoot_pct": max(n_up_over, p_up_over),
+        "n_overshoot_pct": n_up_over, "p_overshoot_pct": p_up_over,
         "down_time_us": 1e6 * max(n_down, p_down), "n_down_time_us": 1e6 * n_down,
         "p_down_time_us": 1e6 * p_down, "down_overshoot_pct": max(n_down_over, p_down_over),
+        "n_down_overshoot_pct": n_down_over, "p_down_overshoot_pct": p_down_over,
     }
 
 

@@ -188,6 +188,49 @@ def test_settle_overshoot_known_answer():
     assert result["overshoot_pct"] == pytest.approx(expected, rel=0.01)
 
 
+def bumped_steps(up_bump, down_bump, low=1.0, high=16.0):
+    time = np.linspace(0, 13e-6, 13001)
+    value = np.full_like(time, low)
+    up = (time >= 1e-6) & (time < 7e-6)
+    value[up] = high - (high - low) * np.exp(-(time[up] - 1e-6) / 0.1e-6)
+    value[up] += up_bump * high * np.exp(-((time[up] - 2e-6) / 0.1e-6) ** 2)
+    down = time >= 7e-6
+    value[down] = low + (high - low) * np.exp(-(time[down] - 7e-6) / 0.1e-6)
+    value[down] -= down_bump * low * np.exp(-((time[down] - 8e-6) / 0.1e-6) ** 2)
+    return time, value
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_settle_overshoot_of_each_copy(swap):
+    print("buffer: each copy's overshoot in both steps, and the worse of the two in either order")
+    time, first = bumped_steps(0.30, 0.20)
+    _, second = bumped_steps(0.10, 0.50)
+    copies = {"copy_n": second, "copy_p": first} if swap else {"copy_n": first, "copy_p": second}
+    result = buffer.settle_figures({"time": time, **copies}, 1e-6, 7e-6)
+    n_up, n_down, p_up, p_down = (10, 50, 30, 20) if swap else (30, 20, 10, 50)
+    assert result["n_overshoot_pct"] == pytest.approx(n_up, rel=0.01)
+    assert result["n_down_overshoot_pct"] == pytest.approx(n_down, rel=0.01)
+    assert result["p_overshoot_pct"] == pytest.approx(p_up, rel=0.01)
+    assert result["p_down_overshoot_pct"] == pytest.approx(p_down, rel=0.01)
+    assert result["overshoot_pct"] == pytest.approx(30, rel=0.01)
+    assert result["down_overshoot_pct"] == pytest.approx(50, rel=0.01)
+
+
+def test_settle_missing_copy_fails():
+    print("buffer: a record without the p copy fails")
+    time, value = bumped_steps(0.1, 0.1)
+    with pytest.raises(waves.MeasureError):
+        buffer.settle_figures({"time": time, "copy_n": value}, 1e-6, 7e-6)
+
+
+def test_settle_garbled_record_fails(tmp_path):
+    print("buffer: a settle record with a field that is not a number fails")
+    path = tmp_path / "settle.txt"
+    path.write_text(" time copy_n copy_p\n 0.0 1.0e-6 1.0e-6\n 1.0e-9 1.0e-6 x\n")
+    with pytest.raises(waves.MeasureError):
+        buffer.settle_figures(waves.read_wrdata(path), 1e-6, 7e-6)
+
+
 def test_settle_without_step_fails():
     print("buffer: a copy that never steps fails")
     time, value = two_steps(0.2e-6, 0.3e-6)
