@@ -88,7 +88,12 @@ xncatch nforce ncatch_gate nd2 vss sg13_lv_nmos w=2u l=0.5u ; 10 to 20 uA as a s
 * nlow_src, whose mirror adds the same current to nd1, so vbn falls at 8 times that current and
 * stops when the force device carries the code's current. xnlow_keep holds nlow_src up when the
 * operating point is searched with every node pulled towards vss.
-xnlow_mirror nlow_gate nsc_b vdd vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_db
+* The mirror is enabled for about 1 us after nsc_b falls fast, so the catch never holds the force
+* node at rest, where the low codes at fast_hot sit tens of millivolts below nref.
+xnlow_enable nlow_top nlow_en vdd vdd sg13_lv_pmos w=8u l=0.5u ; closes while nlow_en is 0.3 V or more below vdd
+xnlow_couple nsc_b nlow_en cap_cmim w=18u l=18u ; 0.5 pF from the comparator output
+xnlow_enkeep nlow_en ibias_p vdd vdd sg13_lv_pmos w=0.15u l=1u ; 19 nA, reopens the enable in about 1 us
+xnlow_mirror nlow_gate nsc_b nlow_top vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_db
 xnlow_load nlow_gate nlow_gate nlow_mid vss sg13_lv_nmos w=1u l=2u ; two diodes lift the follower's gate above nforce
 xnlow_load2 nlow_mid nlow_mid vss vss sg13_lv_nmos w=1u l=2u ; matches xnlow_load
 xnlow_src nlow_src nlow_src vdd vdd sg13_lv_pmos w=4u l=1u ; carries the catch current
