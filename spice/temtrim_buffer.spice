@@ -68,11 +68,12 @@ xnsc_refp nsc_refp nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; dead-zone reference
 xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; gm/ID 29 at 0.8 uA (gm/ID table, L 1 um), low VGS under the input
 xnsc_b nsc_b nref nsc_tail vss sg13_lv_nmos w=8u l=1u ; matches xnsc_a
 xnsc_srca nsc_a nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; 0.7 of the tail against each side
-xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=1.52u l=1u ; 0.53 of the tail, so the low side trips about 10 mV out
+xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; matches xnsc_srca
 xnsc_da nsc_a nsc_a vdd vdd sg13_lv_pmos w=0.6u l=2u ; takes the excess only, gm/ID 9 at its 0.5 uA peak (L 2 um)
 xnsc_db nsc_b nsc_b vdd vdd sg13_lv_pmos w=0.6u l=2u ; matches xnsc_da
 xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=5u l=1u ; boost limit 0.6 uA, 8 times that at vbn
 xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_da, little off-state leakage
+xnboost_b ntail nsc_b nboost_lim vdd sg13_lv_pmos w=2u l=1u ; matches xnboost_a
 
 * n catch
 * Above nref + 30 mV a switch from nforce into nd2 takes the splitter's excess off the force node,
@@ -83,24 +84,6 @@ xncatch_drive ncatch_gate nsc_a vdd vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_
 xncatch_pull ncatch_gate ibias_n vss vss sg13_lv_nmos w=0.6u l=2u ; 0.5 uA, 1/10 of xbias_n, holds the switch off
 xncatch nforce ncatch_gate nd2 vss sg13_lv_nmos w=2u l=0.5u ; 10 to 20 uA as a switch, L 0.5 um for a light gate
 
-* n low catch
-* Below nref - 10 mV a follower sources the force device's excess into nforce from the diode
-* nlow_src, whose mirror adds the same current to nd1, so vbn falls at 8 times that current and
-* stops when the force device carries the code's current. xnlow_keep holds nlow_src up when the
-* operating point is searched with every node pulled towards vss.
-* The mirror is enabled for about 1 us after nsc_b falls fast, so the catch never holds the force
-* node at rest, where the low codes at fast_hot sit tens of millivolts below nref.
-xnlow_enable nlow_top nlow_en vdd vdd sg13_lv_pmos w=8u l=0.5u ; closes while nlow_en is 0.3 V or more below vdd
-xnlow_couple nsc_b nlow_en cap_cmim w=18u l=18u ; 0.5 pF from the comparator output
-xnlow_enkeep nlow_en ibias_p vdd vdd sg13_lv_pmos w=0.15u l=1u ; 19 nA, reopens the enable in about 1 us
-xnlow_mirror nlow_gate nsc_b nlow_top vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_db
-xnlow_load nlow_gate nlow_gate nlow_mid vss sg13_lv_nmos w=1u l=2u ; two diodes lift the follower's gate above nforce
-xnlow_load2 nlow_mid nlow_mid vss vss sg13_lv_nmos w=1u l=2u ; matches xnlow_load
-xnlow_src nlow_src nlow_src vdd vdd sg13_lv_pmos w=4u l=1u ; carries the catch current
-xnlow_keep nlow_src vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA
-xnlow nlow_src nlow_gate nforce vss sg13_lv_nmos w=2u l=0.5u ; follower, its gate at vss at rest
-xnlow_pull nd1 nlow_src vdd vdd sg13_lv_pmos w=4u l=1u ; 1:1 with xnlow_src
-
 * Cascode bias
 xcas_src vcas ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
 xcas_top vcas vcas nref vss sg13_lv_nmos w=0.6u l=2u ; density of xpcas at full scale, so pcas sits at the force level
@@ -109,7 +92,7 @@ xcas_top vcas vcas nref vss sg13_lv_nmos w=0.6u l=2u ; density of xpcas at full 
 * The p loop follows a copy of vbn through 97 k and 2 pF, so a code step reaches it as a 0.19 us
 * ramp that its amplifier can track. Fed the step itself, pforce ran to a rail and the p copy fell
 * 70 % below its final value after the downward step.
-xpcopy_r vbn pcopy_gate vss rppd w=0.5u l=177u ; 90 k at typical
+xpcopy_r vbn pcopy_gate vss rppd w=0.5u l=190u ; 97 k at typical, 87 k to 106 k over the resistor corners
 xpcopy_c pcopy_gate vss cap_cmim w=36u l=36u ; 2 pF
 xpcopy pcas pcopy_gate vss vss sg13_lv_nmos w=6u l=8u ; matches xnforce
 xpcas pforce vcas pcas vss sg13_lv_nmos w=6u l=2u ; holds the copy's drain at the force level at full scale
@@ -146,10 +129,10 @@ xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=10.08u l=15u ; 0.7 of the comp
 xpsc_refp psc_refp psc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; dead-zone reference diode
 xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion
 xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=8u l=1u ; matches xpsc_a
-xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=1.4u l=1u ; 0.49 of the tail, trips about 15 mV out
+xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; 0.7 of the tail
 xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.6u l=2u ; takes the excess only
 xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ; boost limit 3 uA
-xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=4u l=1u ; 13 times xpsc_da
+xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xpsc_da, little off-state leakage
 
 * Dump sink
 xdkeep dforce ibias_p vdd vdd sg13_lv_pmos w=0.4u l=1u ; 50 nA keeps xdforce above its 0 V leakage at full scale
@@ -178,8 +161,6 @@ Cwtailref_n tailref_n vss 2f
 Cwnsc_a nsc_a vss 2f
 Cwnsc_b nsc_b vss 2f
 Cwncatch ncatch_gate vss 2f
-Cwnlow_gate nlow_gate vss 2f
-Cwnlow_src nlow_src vss 2f
 Cwnboost nboost_lim vss 3f
 Cwpcas pcas vss 3f
 Cwvcas vcas vss 2f
