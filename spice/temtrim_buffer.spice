@@ -60,41 +60,26 @@ xnsrc_cas vbn ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain ne
 * n slew boost
 * The comparator adds tail current only when nsense is more than about 30 mV from nref, so the
 * small-signal loop keeps its scaled tail. Its outputs are PMOS gates because the kit's NMOS
-* conducts up to 25 nA per square at 0 V gate when hot, which would swamp the low codes. The tail
-* is 1.6 uA so that an output swings 0.5 V within about 30 ns of a code step, in time for the catch.
-xnsc_tail nsc_tail ibias_n vss vss sg13_lv_nmos w=14.4u l=15u ; 1.6 uA from xbias_n
-xnsc_refn nsc_refp ibias_n vss vss sg13_lv_nmos w=10.08u l=15u ; 0.7 of the comparator tail
-xnsc_refp nsc_refp nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; dead-zone reference diode
-xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; gm/ID 29 at 0.8 uA (gm/ID table, L 1 um), low VGS under the input
+* conducts up to 25 nA per square at 0 V gate when hot, which would swamp the low codes.
+xnsc_tail nsc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
+xnsc_refn nsc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
+xnsc_refp nsc_refp nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
+xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion, low VGS under the input
 xnsc_b nsc_b nref nsc_tail vss sg13_lv_nmos w=8u l=1u ; matches xnsc_a
-xnsc_srca nsc_a nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; 0.7 of the tail against each side
-xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; matches xnsc_srca
-xnsc_da nsc_a nsc_a vdd vdd sg13_lv_pmos w=0.6u l=2u ; takes the excess only, gm/ID 9 at its 0.5 uA peak (L 2 um)
-xnsc_db nsc_b nsc_b vdd vdd sg13_lv_pmos w=0.6u l=2u ; matches xnsc_da
+xnsc_srca nsc_a nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail against each side
+xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; matches xnsc_srca
+xnsc_da nsc_a nsc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
+xnsc_db nsc_b nsc_b vdd vdd sg13_lv_pmos w=0.15u l=2u ; matches xnsc_da
 xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=5u l=1u ; boost limit 0.6 uA, 8 times that at vbn
-xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_da, little off-state leakage
+xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xnsc_da, little off-state leakage
 xnboost_b ntail nsc_b nboost_lim vdd sg13_lv_pmos w=2u l=1u ; matches xnboost_a
-
-* n catch
-* Above nref + 30 mV a switch from nforce into nd2 takes the splitter's excess off the force node,
-* and the mirrors return 8 times it to vbn. nforce then stays near nref instead of rising 0.2 V to
-* the splitter's compliance, so no stored charge drives vbn past its final value. At rest the
-* switch's gate is at vss and its source at nd2, about 0.2 V, so it leaks nothing into nforce.
-xncatch_drive ncatch_gate nsc_a vdd vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xnsc_da, up to 3 uA, gm/ID 9.5 (L 1 um)
-xncatch_pull ncatch_gate ibias_n vss vss sg13_lv_nmos w=0.6u l=2u ; 0.5 uA, 1/10 of xbias_n, holds the switch off
-xncatch nforce ncatch_gate nd2 vss sg13_lv_nmos w=2u l=0.5u ; 10 to 20 uA as a switch, L 0.5 um for a light gate
 
 * Cascode bias
 xcas_src vcas ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
 xcas_top vcas vcas nref vss sg13_lv_nmos w=0.6u l=2u ; density of xpcas at full scale, so pcas sits at the force level
 
 * p mirror input
-* The p loop follows a copy of vbn through 97 k and 2 pF, so a code step reaches it as a 0.19 us
-* ramp that its amplifier can track. Fed the step itself, pforce ran to a rail and the p copy fell
-* 70 % below its final value after the downward step.
-xpcopy_r vbn pcopy_gate vss rppd w=0.5u l=190u ; 97 k at typical, 87 k to 106 k over the resistor corners
-xpcopy_c pcopy_gate vss cap_cmim w=36u l=36u ; 2 pF
-xpcopy pcas pcopy_gate vss vss sg13_lv_nmos w=6u l=8u ; matches xnforce
+xpcopy pcas vbn vss vss sg13_lv_nmos w=6u l=8u ; matches xnforce
 xpcas pforce vcas pcas vss sg13_lv_nmos w=6u l=2u ; holds the copy's drain at the force level at full scale
 
 * p mirror
@@ -103,14 +88,14 @@ xpff pforce pd2 cap_cmim w=45u l=45u ; 3 pF, sets the crossover at G_amp/(4 C_ff
 
 * p amplifier tail
 xptaillim ptail ibias_n ptailcopy vss sg13_lv_nmos w=4u l=4u ; caps the tail near 1.5 uA
-xptail ptailcopy pcopy_gate vss vss sg13_lv_nmos w=6u l=8u ; copy of xpcopy, tail equal to the loop's input current
+xptail ptailcopy vbn vss vss sg13_lv_nmos w=6u l=8u ; copy of xnforce, tail equal to the output current
 
 * p amplifier
 xpin_a pd1 psense ptail vss sg13_lv_nmos w=10u l=1u ; weak inversion at every code
 xpin_b pd2 ibias_p ptail vss sg13_lv_nmos w=10u l=1u ; matches xpin_a
-xpd1bias pd1copy pcopy_gate vss vss sg13_lv_nmos w=3u l=8u ; I/2
+xpd1bias pd1copy vbn vss vss sg13_lv_nmos w=3u l=8u ; I/2
 xpd1lim pd1 ibias_n pd1copy vss sg13_lv_nmos w=0.5u l=4u ; caps the diode bias near 0.2 uA
-xpd2bias pd2copy pcopy_gate vss vss sg13_lv_nmos w=3u l=8u ; matches xpd1bias
+xpd2bias pd2copy vbn vss vss sg13_lv_nmos w=3u l=8u ; matches xpd1bias
 xpd2lim pd2 ibias_n pd2copy vss sg13_lv_nmos w=0.5u l=4u ; matches xpd1lim
 xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ; amplifier diode, short for a fast node
 xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u ; matches xpd1, takes the capacitor current
@@ -124,15 +109,15 @@ xpsink_cas vbp ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain
 * p slew boost
 * Pulls vbp up while psense is more than about 30 mV above ibias_p, after a falling code step. The
 * rising step needs none, because the diode bias follows vbn up first.
-xpsc_tail psc_tail ibias_n vss vss sg13_lv_nmos w=14.4u l=15u ; 1.6 uA from xbias_n, as the n comparator
-xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=10.08u l=15u ; 0.7 of the comparator tail
-xpsc_refp psc_refp psc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; dead-zone reference diode
+xpsc_tail psc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
+xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
+xpsc_refp psc_refp psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
 xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion
 xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=8u l=1u ; matches xpsc_a
-xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=2u l=1u ; 0.7 of the tail
-xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.6u l=2u ; takes the excess only
+xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail
+xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
 xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ; boost limit 3 uA
-xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 6.7 times xpsc_da, little off-state leakage
+xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
 
 * Dump sink
 xdkeep dforce ibias_p vdd vdd sg13_lv_pmos w=0.4u l=1u ; 50 nA keeps xdforce above its 0 V leakage at full scale
@@ -160,7 +145,6 @@ Cwntail ntail vss 3f
 Cwtailref_n tailref_n vss 2f
 Cwnsc_a nsc_a vss 2f
 Cwnsc_b nsc_b vss 2f
-Cwncatch ncatch_gate vss 2f
 Cwnboost nboost_lim vss 3f
 Cwpcas pcas vss 3f
 Cwvcas vcas vss 2f
