@@ -101,6 +101,9 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
    * - Bias settling, 1/16 to full scale into 10 pF
      - 2.24 us up, 2.36 us down (slow_lowres_hot)
      - extracted splitter, settle bench, sign-off run
+   * - Bias overshoot of a code step, 1/16 to full scale and back into 10 pF
+     - going up, the n copy 49.6 to 67.1 % past its final value and the p copy 21.3 to 32.6 %; going down, the n copy 77.6 to 96.1 % below its final value and the p copy 61.8 to 76.9 %
+     - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-25
    * - Calibrated error, 3 sigma of 30 samples
      - +6.53 % at fast_hot, -2.23 % at the other end of the three corners
      - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of 2026-12-25
@@ -124,6 +127,8 @@ Bias copies
 -----------
 
 A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: nref for the n copy, 0.26 to 0.39 V over the corners (255.6 mV at fast_hot, 385.7 mV at slow_cold), and 0.31 to 0.47 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +6.2 to +11.2 % (copy bench, 20 runs, sign-off run). Cascode a copy whose drain can't sit near the force level.
+
+A change of the splitter code moves the bias far past its new value before it settles within 3 us (see Figures): after a step from full scale to 1/16 the n copy falls to a few percent of its final current. Hold an amplifier whose bias must not collapse out of use for 3 us after you change the code.
 
 Area
 ----

@@ -272,9 +272,9 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R12
      - The settle bench's upward step overshoots 55 % and rings for about 1 us, and the downward step falls 94 % below its final value before it settles.
      - risks
-     - Not built yet.
-     - settle bench own rows on both overshoots, planned
-     - Open, in signoff/pending (r12_settle_overshoot).
+     - None in the circuit. Rows of the project's own, settle_overshoot_up and settle_overshoot_down, hold the worse copy's overshoot after each step to 25 % at the five corners, and the settle bench prints each copy's overshoot. The cause is the n force node leaving its range during the step. Going up, nforce rises about 0.2 V to the splitter's compliance while the boost slews vbn, and the charge it stores there, most of it on the 3 pF feed-forward capacitor, leaves only through an overshoot of the force current; the boost comparator then trips on alternate sides at about 10 MHz. Going down, nforce falls to vss within 30 ns, the feed-forward diode nd2 cuts off, and vbn is pulled on until the splitter's 0.63 uA has recharged nforce. The p loop follows a copy of vbn and adds its own excursion of pforce to a rail. Scratch runs with ideal clamps of nforce and pforce 40 mV from their references brought the upward step to 7.7 % at typical, and the downward step only to 30 and 43 %, because each loop still lands with its force node off its reference. Three attempts are recorded under Design failures; none held every other row, so the buffer is the first cut.
+     - settle bench, rows settle_overshoot_up and settle_overshoot_down; pm_codes, pm, copy and noise benches for the attempts' side effects
+     - Open. The first cut overshoots 49.6 to 67.1 % going up (n copy, worst at slow_lowres_hot) and falls 77.6 to 96.1 % below its final value going down (n copy, worst at slow_cold) (settle bench, signoff sim at the five corners, 2026-12-25). The best figures reached were 5.1 % up and 26.6 % down, both at slow_lowres_hot, by a catch that held the force node at rest at the low codes (first attempt). A catch on the high side alone with faster comparators and a filter on the p loop's input brought the upward step to 4.8 % or less at every corner but missed bias_settle_down (3.50 us at slow_lowres_hot) (third attempt).
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks

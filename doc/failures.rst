@@ -259,3 +259,56 @@ The channel testbenches' clk is a pulse of 100 ps edges through a kit buffer, an
 - A sine through the logic's input bridge took 15,944 timepoints over the 12 us and 101,699 over a whole channel run at typical (signoff sim, code 42 and 10.224 uA as before). In the next clean-clone run (commit c23402a) slow_lowres_hot sample 4 stopped with the same error at 39.5 us while nine other channel runs had finished, and the run was ended.
 
 The pulse clock through a kit buffer ran all 18 channel runs of the clean-clone run of commit 16108fc, so it stays; the cost it adds stands in the channel's timepoint row of signoff/pending.
+
+Bias code steps with catches on both sides of the n force node
+--------------------------------------------------------------
+
+The settle bench's overshoots come from the force nodes leaving their range during a code step (design review, R12). The first attempt held nforce near nref with two catches driven by the slew-boost comparator. Above nref + 30 mV a switch took the splitter's excess from nforce into nd2, whose mirrors return eight times it to vbn. Below nref - 10 mV a follower sourced the force device's excess into nforce from a PMOS diode, and a mirror of that diode fed the same current into nd1, so that vbn fell in proportion to the excess and stopped when the force device carried the code's current. xnboost_b was taken out. Both comparators ran at a 1.6 uA tail instead of 0.4 uA, so that their outputs swing within about 30 ns. The p loop's input (xpcopy, its tail copy and its diode biases) followed vbn through 90 k of rppd and 2 pF, the p comparator tripped about 15 mV out and xpboost was twice as wide. The settle bench gave, at commit a52638b (signoff sim at the five corners, 2026-12-25):
+
+=================  ===============  ===============  ============  =============
+Corner             Up, n / p        Down, n / p      Settle up     Settle down
+=================  ===============  ===============  ============  =============
+typical            4.6 / 0.0 %      12.3 / 17.4 %    1.51 us       2.61 us
+slow_cold          3.8 / 0.0 %      19.6 / 18.2 %    1.83 us       2.61 us
+fast_hot           1.2 / 0.8 %      7.0 / 13.5 %     0.81 us       2.81 us
+slow_lowres_hot    4.3 / 5.1 %      16.7 / 26.6 %    1.62 us       2.63 us
+fast_highres_cold  4.5 / 0.0 %      9.4 / 11.1 %     1.77 us       2.64 us
+=================  ===============  ===============  ============  =============
+
+It was not kept. At rest the low codes at fast_hot hold nforce tens of millivolts below nref (48 mV at code 8 in the first cut), so the low-side catch held the force node 20 mV below nref at codes 0 to 32 and fed the force device, whose gate rose to 63 to 75 mV against 0.9 to 69 mV in the first cut. The n loop there read 9.2 deg at code 1 and 21 deg or less up to code 16, and pm_codes.unreachable_codes read 0 only because the catch carried the force device. At slow_lowres_hot the force gate sat at 43 mV at code 0 (pm_codes bench, signoff sim at the five corners on the same commit). The diode that feeds the catch also needs a 0.1 uA keeper (xnlow_keep): without it, the operating-point search of the pm bench at slow_cold failed at full scale, pulled the diode down on its way, and left nforce and pforce at vdd with every loop out of regulation (scratch runs).
+
+Bias code steps with the low-side catch enabled after a trip
+------------------------------------------------------------
+
+The second attempt gated the low-side catch's mirror with a PMOS switch whose gate was coupled to the comparator's low-side output by 0.5 pF and pulled back to vdd by 19 nA, so that the catch worked for about 1 us after a trip and never at rest. Everything else was as in the first attempt. At commit 02330c3 (signoff sim at the five corners, 2026-12-25) the settle bench gave:
+
+=================  ===============  ===============  ============  =============
+Corner             Up, n / p        Down, n / p      Settle up     Settle down
+=================  ===============  ===============  ============  =============
+typical            4.7 / 0.0 %      17.2 / 21.7 %    1.52 us       2.53 us
+slow_cold          no value         no value         no value      no value
+fast_hot           1.2 / 0.7 %      15.4 / 29.1 %    0.81 us       2.52 us
+slow_lowres_hot    4.3 / 5.1 %      20.6 / 31.8 %    1.62 us       2.59 us
+fast_highres_cold  4.6 / 0.0 %      16.7 / 14.1 %    1.78 us       2.51 us
+=================  ===============  ===============  ============  =============
+
+It was not kept. The catch worked for less of the landing than in the first attempt, so the downward step fell further, and at slow_cold the bench found no operating point. On the pm_codes bench at fast_hot (same commit) the n loop had no margin at codes 1, 2, 4 and 8: without xnboost_b nothing pulls the force gate to vss there, so it sat at 19 to 22 mV and those codes counted as reachable while the loop could not regulate them.
+
+Bias code steps with the high-side catch alone
+----------------------------------------------
+
+The third attempt kept only the parts that act at rest on no code: the high-side catch into nd2, the comparators at a 1.6 uA tail with their first-cut dead zones, and the p loop's input filter, here 97 k of rppd (87 k to 106 k over the resistor corners) with 2 pF. xnboost_b, xpboost and the p comparator's threshold were as in the first cut. At commit 31dc5db (signoff sim at the five corners, 2026-12-25) the settle bench gave:
+
+=================  ===============  ===============  ============  =============
+Corner             Up, n / p        Down, n / p      Settle up     Settle down
+=================  ===============  ===============  ============  =============
+typical            4.8 / 0.0 %      85.4 / 30.9 %    1.70 us       2.45 us
+slow_cold          3.9 / 0.0 %      84.3 / 35.9 %    1.98 us       2.63 us
+fast_hot           1.3 / 0.0 %      69.4 / 31.2 %    1.07 us       2.61 us
+slow_lowres_hot    4.5 / 3.3 %      77.2 / 56.4 %    1.50 us       3.50 us
+fast_highres_cold  4.6 / 0.0 %      88.1 / 13.3 %    1.91 us       2.51 us
+=================  ===============  ===============  ============  =============
+
+Every other buffer row that the first cut meets was met at the same commit. The pm bench read 56.71 deg at worst (p loop, full scale, slow_cold, against 56.76 deg in the first cut), and pm_codes read 69.7 deg on the n loop (code 128, fast_hot), 56.7 deg on the p loop and 70.3 deg on the dump loop, with codes 1, 2 and 4 unreachable at fast_hot as before. The code-1 point at slow_lowres_hot, 40.0 deg in the first cut, read 133.5 deg, with nforce 54 mV below nref instead of 39 mV. copy_at_force_n read 0.95 % at worst and copy_at_force_p 2.24 % (fast_hot sample 1, 2 of 20 runs outside), against 2.53 % and 3 of 20 in the first cut, and the noise bench read 1.59 to 1.86 nA rms over 0.05 to 150 Hz. The taps bench was not run.
+
+It was not kept, because bias_settle_down missed at slow_lowres_hot. There the resistor's low corner shortens the filter to 0.17 us, the p copy falls 56 % below its final value and settles at 3.50 us. Scratch settle runs of the same circuit with an ideal 100 k gave 2.84 us there and 87 k gave 3.52 us. The buffer is the first cut again.
