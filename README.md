@@ -64,12 +64,12 @@ vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn 
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, except the rows of the comparator, oscillator, channel and model_mc and the project's rows on the channel's timepoints and the stress bench, which come from the run of 2026-12-25 on commit 16108fc (clean clone, empty HOME, 8 cores; it ended SIGNOFF FAIL on the stress bench's stopped run, see Simulation cost); the clean-clone run of commit 7e08a25 (2026-12-25, SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending) printed the same table over every corner and sample: one `.ci/run` on a clean clone with an empty HOME, on 8 cores, with the lock files beside the clone so that the lock check ran. It ran `signoff run signoff/splitter.toml` (SIGNOFF PASS) and `signoff run signoff/temtrim.toml` (SIGNOFF OPEN: every failure is on signoff/pending; the three planted faults of the channel configuration were caught). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The rows that this run did not change are as in the earlier runs (7f56594 on 2026-12-24, 16108fc and 7e08a25 on 2026-12-25). The rows settle_overshoot_up and settle_overshoot_down were added after that run, and their figures come from signoff sim of the settle bench at five corners (2026-12-25). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
 | channel_typical | 9.2 to 10.8 uA | 10.22 uA at typical (code 42; 9.05 uA untrimmed) | met |
-| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.38 uA at slow_lowres_hot sample 4; 10.08 to 10.38 uA over the 12 runs | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.26 uA at slow_lowres_hot sample 1; 10.06 to 10.26 uA over the 12 runs | met |
 | master_every_corner | -8 to 8 % | +5.92 % at fast_hot (least +1.73 %) | met |
 | calibration_done | 60 us | 57.0 us at every corner and sample | met |
 | supply_current | 180 uA | 150.1 uA at typical | met |
@@ -77,8 +77,10 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, ex
 | trim_span_high | at least 11.2 uA | 11.37 uA at slow_cold | met |
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
 | master_startup | 15 us | 8.54 us at slow_cold | met |
-| comparator_delay | 2 ns | 1.94 ns at fast_hot (the worse chop state; both states equal at nominal devices) | met |
-| oscillator_period | 80 to 120 ns | 91.1 ns at fast_hot, 112.4 ns at slow_cold (mean of the two chop states) | met |
+| startup_final_match (own, codes 100000 and 000000) | -1 to 1 % | +0.0003 % at fast_hot | met |
+| startup_kick_release (own, codes 100000 and 000000) | 10 nA | 0.0035 nA at fast_hot | met |
+| comparator_delay | 2 ns | 1.98 ns at fast_hot (the worse chop state; comparator biased from a calibrated master) | met |
+| oscillator_period | 80 to 120 ns | 92.3 ns at fast_hot, 113.5 ns at slow_cold (mean of the two chop states; ramp fed through a copy of the master's enable switch) | met |
 | pm_n_full | 55 deg | 96.8 deg at fast_hot | met |
 | pm_n_sixteenth | 55 deg | 73.6 deg at fast_hot | met |
 | pm_p_full | 55 deg | 56.8 deg at slow_cold | met |
@@ -92,6 +94,8 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, ex
 | copy_drains (own) | 20 mV | 1.33 mV at fast_hot (1.56 mV at slow_lowres_hot sample 3, printed) | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
 | bias_settle_down (own) | 3 us | 2.36 us at slow_lowres_hot | met |
+| settle_overshoot_up (own) | 25 % | 67.1 % at slow_lowres_hot (n copy); 49.6 % or more at every corner (signoff sim) | open |
+| settle_overshoot_down (own) | 25 % | 96.1 % at slow_cold (n copy); 77.6 % or more at every corner (signoff sim) | open |
 | pm_n_every_code (own) | 55 deg | 40.0 deg at code 1, slow_lowres_hot; 71.8 deg or more at the other corners | open |
 | pm_p_every_code (own) | 55 deg | 56.8 deg at full scale, slow_cold | met |
 | pm_codes_reachable (own) | 0 codes | 3 codes (1, 2 and 4) at fast_hot | open |
@@ -101,17 +105,17 @@ The figures below come from the sign-off run of 2026-12-24 on commit 7f56594, ex
 | copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
 | copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
 | comparator_offset (own, 3 sigma of 30 samples, mean of the chop states) | 6 mV | -5.27 mV at slow_cold, 3.34 mV at fast_hot; each state alone about 9 mV sigma | met |
-| logic_bench | 0 failures | 0 of 108 checks | met |
+| logic_bench | 0 failures | 0 of 1986 checks | met |
 | logic_reset | 0 unknown outputs | 0 | met |
-| flow_setup_slow, flow_setup_fast | 0 ns | 29.30 ns, 29.70 ns (routed logic) | met |
-| flow_hold_slow, flow_hold_fast | 0 ns | 0.436 ns, 0.184 ns (routed logic) | met |
+| flow_setup_slow, flow_setup_fast | 0 ns | 1.108 ns, 1.496 ns (routed logic; worst path chop against the osc clock) | met |
+| flow_hold_slow, flow_hold_fast | 0 ns | 0.423 ns, 0.179 ns (routed logic) | met |
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
 | model_agreement | -2 to 2 % | -0.154 % at slow_lowres_hot; -0.067 to +0.005 % at the other corners (signoff sim of the model bench, see below) | met |
-| channel_timepoints (own) | 120,000 | 109,380 at typical | met |
+| channel_timepoints (own) | 120,000 | 109,401 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +6.53 % at fast_hot (least -2.23 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +7.42 % at fast_hot (least -1.42 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
 
 The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs now carry the same bias and ramp load, reads +7.42 % at fast_hot (3 sigma of 30 samples, least +3.23 %, signoff sim of model_mc, 2026-12-25) against the +6.53 % above. The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
 
@@ -135,15 +139,30 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 7e08a25 (clean clone, empty HOME, 8 cores, 2026-12-25) took 77.2 minutes and 609.5 CPU-minutes (36,421 s user and 152 s system, /usr/bin/time), against the 200 CPU-minutes budgeted, and would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN: one of the 20 stress runs (fast_hot sample 3) stops with 'timestep too small' at 16.54 us, as in the run of commit 16108fc (86.0 minutes, 676.8 CPU-minutes, on the same circuits), so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. A channel run at typical took about 26 CPU-minutes at the channel decks' tolerances (five runs side by side in a signoff sim run, 7786 s user), and a sign-off runs it 18 times, so the channel runs take about two thirds of the CPU time. The model bench, built after that run, adds a channel run at each of the five corners: with its block runs it took 36.6 CPU-minutes for typical and fast_hot together. The bench-by-bench shares of this run were not measured.
+The whole of `.ci/run` on commit 8bc1603 (clean clone, empty HOME, 8 cores, 2026-12-25) took 104.8 minutes and 695.9 CPU-minutes (41,603 s user and 153 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; a second worker ran two ngspice processes beside it for most of that time, so the wall time is longer than the machine alone would give. It would take about 6 hours on a 2-core machine. It ended SIGNOFF OPEN. One of the 20 stress runs (fast_hot sample 3) still stops with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. The earlier run of commit 7e08a25 took 77.2 minutes and 609.5 CPU-minutes without the model bench.
 
-A channel run at typical takes 109,382 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
+Each bench's share, from the elapsed time of each run (from its command file to its log, one core each) in that run's build folder:
+
+| Bench | Runs | Minutes | Share |
+|---|---|---|---|
+| channel | 17 | 425.8 | 51.4 % |
+| model (block runs and the channel deck at each corner) | 5 | 131.0 | 15.8 % |
+| model_mc | 90 | 97.8 | 11.8 % |
+| stress | 20 | 64.2 | 7.7 % |
+| taps | 95 | 40.0 | 4.8 % |
+| channel_ramp | 1 | 25.9 | 3.1 % |
+| offset | 90 | 11.9 | 1.4 % |
+| all others | | 21.7 | 2.6 % |
+
+model_mc took 97.8 minutes against 60.4 in the run of 7e08a25, because the oscillator and comparator decks now find the calibrated code for the comparator's bias before their transients.
+
+A channel run at typical takes 109,401 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
 | Kind of event | Timepoints | Share |
 |---|---|---|
-| trips (within 5 ns of an osc edge) | 82,783 | 75.7 % |
-| clk edges outside the windows (within 20 ns) | 2,918 | 2.7 % |
-| windows, between trips | 20,123 | 18.4 % |
+| trips (within 5 ns of an osc edge) | 82,802 | 75.7 % |
+| clk edges outside the windows (within 20 ns) | 2,919 | 2.7 % |
+| windows, between trips | 20,122 | 18.4 % |
 | between windows | 1,909 | 1.7 % |
 | after done | 1,649 | 1.5 % |
 
