@@ -123,28 +123,28 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - Source and run
    * - Calibrated bias current, typical
      - 10.22 uA (trim 42; 9.05 uA untrimmed)
-     - schematic, channel bench, clean-clone run of 2026-12-25
+     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Calibrated current, every corner and 4 mismatch samples
-     - 10.08 to 10.38 uA; worst error +5.92 % at fast_hot
-     - schematic, channel bench, clean-clone run of 2026-12-25
+     - 10.06 to 10.26 uA over 4 samples at three corners; worst error +5.92 % at fast_hot
+     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Calibration time
      - 57.0 us
      - schematic, channel bench, sign-off run
    * - Supply current while calibrating at full scale
      - 150.1 uA at typical
-     - schematic, channel bench, clean-clone run of 2026-12-25
+     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Supply current after done at full scale
-     - 82.7 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing; the comparator and ramp draw 0.034 uA of it)
-     - schematic, channel bench and stress bench, clean-clone run of 2026-12-25
+     - 82.7 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
+     - schematic, channel bench and stress bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
    * - Oscillator period at 10 uA
-     - 91.1 to 112.4 ns (mean of the two chop states); comparator delay 1.94 ns at most (fast_hot)
-     - schematic, oscillator and comparator benches, clean-clone run of 2026-12-25
+     - 92.3 to 113.5 ns (mean of the two chop states); comparator delay 1.98 ns at most (fast_hot), comparator biased from a calibrated master
+     - schematic, oscillator and comparator benches, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Comparator offset, 3 sigma of 30 samples
      - -5.27 mV at slow_cold (mean of the two chop states; each state alone about 9 mV sigma)
-     - schematic, offset bench, clean-clone run of 2026-12-25
+     - schematic, offset bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Tap errors, 3 sigma of 30 samples
      - 5.32 % at worst (tap 4, fast_hot)
      - extracted splitter, taps bench, sign-off run
@@ -158,8 +158,8 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - going up, the n copy 49.6 to 67.1 % past its final value and the p copy 21.3 to 32.6 %; going down, the n copy 77.6 to 96.1 % below its final value and the p copy 61.8 to 76.9 %
      - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-25
    * - Calibrated error, 3 sigma of 30 samples
-     - +6.53 % at fast_hot, -2.23 % at the other end of the three corners
-     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of 2026-12-25
+     - +7.42 % at fast_hot, -1.42 % at the other end of the three corners
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
      - 1.59 to 1.86 nA rms, 166 to 173 ppm of the copy's current (1.69 nA at typical); 178 to 208 pA per root hertz at 10 Hz, 18.6 to 21.5 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-24
