@@ -90,8 +90,8 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | tap11_tight to tap4_tight (stretch) | 5 % | 5.32 % (tap 4) at fast_hot; the others 3.35 % or less | printed |
 | taps_hot (stretch) | 30 % | 63.1 % at fast_hot | printed |
 | splitter_taps (drawn splitter alone, fixed 10 uA) | 10 % | +2.35 % at fast_hot | met |
-| calibration_after_ramp (own) | -8 to 8 % | +0.81 % at slow_lowres_hot | met |
-| copy_drains (own) | 20 mV | 1.33 mV at fast_hot (1.56 mV at slow_lowres_hot sample 3, printed) | met |
+| calibration_after_ramp (own) | -8 to 8 % | +2.86 % at slow_lowres_hot | met |
+| copy_drains (own) | 20 mV | 1.34 mV at fast_hot | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
 | bias_settle_down (own) | 3 us | 2.36 us at slow_lowres_hot | met |
 | settle_overshoot_up (own) | 25 % | 67.1 % at slow_lowres_hot (n copy); 49.6 % or more at every corner (signoff sim) | open |
