@@ -2,16 +2,9 @@
 import numpy as np
 import pytest
 
+from channel_records import VDD, square, trim_levels
 from measure import channel, waves
 
-VDD = 1.2
-
-
-def square(time, edges):
-    level = np.zeros_like(time)
-    for rise, fall in edges:
-        level[(time >= rise) & (time < fall)] = VDD
-    return level
 
 
 def record(reset_code=0b100000, final_code=0b011010):
@@ -125,11 +118,7 @@ def counted_record(counts=COUNTS, trials=TRIALS, final=FINAL):
         pulses.append((start - 10e-9, start + 10e-9))
         pulses += [(start + spacing * n, start + spacing * n + 20e-9) for n in range(1, count + 1)]
     table = {"time": time, "v(osc_run)": square(time, WINDOWS), "v(osc_clk)": square(time, pulses)}
-    for bit in range(6):
-        level = np.full_like(time, VDD * ((final >> bit) & 1))
-        for (_, stop), trial in reversed(list(zip(WINDOWS, trials))):
-            level[time < stop + 0.5e-6] = VDD * ((trial >> bit) & 1)
-        table[f"v(trim{bit})"] = level
+    table.update(trim_levels(time, WINDOWS, trials, final))
     return table
 
 

@@ -8,25 +8,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from channel_records import VDD, square, trim_levels
 from measure.waves import MeasureError
 from model import agreement, mc
 from model.temtrim_model import Channel, Master, ModelError, Oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
-VDD = 1.2
 COUNTS = [81, 79, 80, 82, 78, 80]
 TRIALS = [0b100000, 0b010000, 0b011000, 0b011100, 0b011010, 0b011011]
 FINAL = 0b011011
 WINDOWS = [(2.5e-6 + 9.5e-6 * k, 10.5e-6 + 9.5e-6 * k) for k in range(6)]
 MODEL = Channel(Master.from_ends(8.0, 12.0), Oscillator(charge_fc=1000.0, dead_ns=3.0, delay_ns=2.0))
 BLOCKS = ("temtrim_master", "temtrim_splitter", "sg13g2_buf_1")
-
-
-def square(time, edges):
-    level = np.zeros_like(time)
-    for rise, fall in edges:
-        level[(time >= rise) & (time < fall)] = VDD
-    return level
 
 
 def channel_record(copy_ua, counts=COUNTS):
@@ -49,11 +42,7 @@ def channel_record(copy_ua, counts=COUNTS):
         "v(xchannel.out)": np.full_like(time, 0.3),
         "v(xchannel.dump)": np.full_like(time, 0.3),
     }
-    for bit in range(6):
-        level = np.full_like(time, VDD * ((FINAL >> bit) & 1))
-        for (_, stop), trial in reversed(list(zip(WINDOWS, TRIALS))):
-            level[time < stop + 0.5e-6] = VDD * ((trial >> bit) & 1)
-        table[f"v(trim{bit})"] = level
+    table.update(trim_levels(time, WINDOWS, TRIALS, FINAL))
     return table
 
 
