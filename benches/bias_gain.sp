@@ -18,7 +18,7 @@ Xcomparator_bias icomp icomp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 Visplit isplit iin 0
 Xsplitter vdd iin out dump 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 temtrim_splitter
-Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
+Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p vbn vbp dgate dgate temtrim_buffer
 
 * User copy on vbn, drain at 0.3 V as in the channel testbench
 Xcopy copy vbn 0 0 sg13_lv_nmos w=6u l=8u

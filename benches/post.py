@@ -12,6 +12,9 @@ from model import trim_law  # noqa: E402
 PM_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4095)
 UP_STEP_S = 1e-6
 DOWN_STEP_S = 7e-6
+N_FORCE_STEP_S = 0.5e-6
+P_FORCE_STEP_S = 3e-6
+FORCE_STEP_END_S = 5.5e-6
 
 
 def table(folder, name):
@@ -44,6 +47,8 @@ FIGURES = {
         table(folder, "offset"), report.environment_float("SIGNOFF_VDD")),
     "stress": lambda folder: stress.figures(table(folder, "stress"), report.environment_float("SIGNOFF_VDD")),
     "pm": buffer.pm_figures,
+    "pm_step": lambda folder: buffer.step_figures(
+        table(folder, "pm_step"), N_FORCE_STEP_S, P_FORCE_STEP_S, FORCE_STEP_END_S),
     "pm_codes": lambda folder: buffer.pm_code_figures(folder, PM_CODES, table(folder, "pm_levels")),
     "taps": lambda folder: buffer.tap_figures(table(folder, "taps"), table(folder, "taps_levels")),
     "settle": lambda folder: buffer.settle_figures(table(folder, "settle"), UP_STEP_S, DOWN_STEP_S),

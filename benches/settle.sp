@@ -34,7 +34,7 @@ Xdrive_p11 b11 b11_n vdd 0 sg13g2_inv_1
 * Splitter and buffer, loops closed as in the channel
 Xsplitter vdd iin out dump 0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 + b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n temtrim_splitter
-Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
+Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p vbn vbp dgate dgate temtrim_buffer
 
 * Bias lines with 10 pF and a user's copy on each, drains held near the force levels through 1 k
 Cload_n vbn 0 10p

@@ -7,7 +7,7 @@ Splitter taps, each alone, against the ideal octave share
 Xsplitter vdd iin out_port dump 0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 + b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n temtrim_splitter
 Vtap out_port out 0
-Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
+Xbuffer vdd 0 out out pforce pforce dump dump vbn vbp ibias_n ibias_p vbn vbp dgate dgate temtrim_buffer
 Cload_n vbn 0 10p
 Cload_p vbp 0 10p
 

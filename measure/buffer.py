@@ -13,12 +13,14 @@ BAND = 0.01
 FINAL_S = 0.2e-6
 GATE_FLOOR_V = 0.01
 COPY_DRAINS = (0.3, 0.6, 0.9)
+SMALL_STEP_FLOOR = 0.002
 
 
 def margin(folder, loop, code):
-    table = waves.read_wrdata(Path(folder) / f"pm_{loop}_{code}.txt")
-    gain = waves.column(table, "gain_re") + 1j * waves.column(table, "gain_im")
-    return waves.phase_margin(waves.column(table, "frequency"), gain)
+    folder = Path(folder)
+    frequency, gain = waves.double_injection(waves.read_wrdata(folder / f"pm_{loop}_{code}_voltage.txt"),
+                                             waves.read_wrdata(folder / f"pm_{loop}_{code}_current.txt"))
+    return waves.phase_margin(frequency, gain)
 
 
 def pm_figures(folder):
@@ -125,6 +127,35 @@ def step_settling(time, value, step_time, end_time):
     else:
         overshoot = max(final - after.min(), 0.0)
     return settling, 100 * overshoot / abs(final)
+
+
+def small_step_overshoot(time, value, step_time, end_time):
+    """Largest excursion past the final value after a small step, in percent of the step.
+
+    The value before the step is the mean of the FINAL_S before it, and the final value the mean
+    of the last FINAL_S before end_time.
+    """
+    if not (time[0] <= step_time - FINAL_S and time[-1] >= end_time):
+        raise waves.MeasureError(f"record does not cover {step_time - FINAL_S} to {end_time} s")
+    before = waves.mean_between(time, value, step_time - FINAL_S, step_time)
+    final = waves.mean_between(time, value, end_time - FINAL_S, end_time)
+    step = final - before
+    if abs(step) <= SMALL_STEP_FLOOR * abs(before):
+        raise waves.MeasureError(f"value does not step at {step_time} s")
+    after = value[(time >= step_time) & (time <= end_time)]
+    overshoot = after.max() - final if step > 0 else final - after.min()
+    return 100 * max(overshoot, 0.0) / abs(step)
+
+
+def step_figures(table, n_time, p_time, end_time):
+    """Overshoot of each copy after the step into its own force node."""
+    if not n_time < p_time < end_time:
+        raise waves.MeasureError("the n step must come before the p step, and both before the end")
+    time = waves.column(table, "time")
+    return {
+        "n_overshoot_pct": small_step_overshoot(time, waves.column(table, "copy_n"), n_time, p_time),
+        "p_overshoot_pct": small_step_overshoot(time, waves.column(table, "copy_p"), p_time, end_time),
+    }
 
 
 def settle_figures(table, up_time, down_time):

@@ -129,6 +129,29 @@ def phase_margin(frequency, loop_gain):
     return float(min(margins))
 
 
+def double_injection(voltage_run, current_run):
+    """Loop gain at a break from a voltage and a current injection, against frequency.
+
+    The break joins an amplifier output to the line that it drives. The voltage run holds the line
+    1 V above the amplifier output (columns amp and line), and the current run drives 1 A into the
+    line and reads the part of it that passes the break into the amplifier output (column break).
+    With Tv = -amp/line and Ti = break/(1 - break), the loop gain is (Tv Ti - 1)/(Tv + Ti + 2)
+    (R. D. Middlebrook, Measurement of loop gain in feedback systems, Int. J. Electronics, 1975),
+    which counts the loading on both sides of the break.
+    """
+    frequency = column(voltage_run, "frequency")
+    if not np.array_equal(frequency, column(current_run, "frequency")):
+        raise MeasureError("voltage and current runs have different frequencies")
+    amp = column(voltage_run, "amp_re") + 1j * column(voltage_run, "amp_im")
+    line = column(voltage_run, "line_re") + 1j * column(voltage_run, "line_im")
+    through = column(current_run, "break_re") + 1j * column(current_run, "break_im")
+    if not np.allclose(line - amp, 1, rtol=0, atol=1e-6):
+        raise MeasureError("voltage run does not hold the line 1 V above the amplifier output")
+    voltage_gain = -amp / line
+    current_gain = through / (1 - through)
+    return frequency, (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)

@@ -45,7 +45,7 @@ Xmaster vdd vss trim0_a trim1_a trim2_a trim3_a trim4_a trim5_a osc_en_a isplit 
 + temtrim_master
 Xsplitter vdd isplit out dump vss b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 + b0_n b1_n b2_n b3_n b4_n b5_n b6_n b7_n b8_n b9_n b10_n b11_n temtrim_splitter
-Xbuffer vdd vss out out pforce pforce dump dump vbn vbp ibias_n ibias_p temtrim_buffer
+Xbuffer vdd vss out out pforce pforce dump dump vbn vbp ibias_n ibias_p vbn vbp dgate dgate temtrim_buffer
 
 * oscillator
 Xramp vdd vss iosc trip osc osc_run_a temtrim_ramp

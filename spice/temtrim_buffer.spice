@@ -1,5 +1,5 @@
 * Temtrim dual active-mirror bias buffer
-.subckt temtrim_buffer vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p
+.subckt temtrim_buffer vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p nout pout dout dgate
 
 * Each loop closes its fast path through a capacitor from the force node into the low-impedance
 * diode on the reference side of a symmetric amplifier, whose mirrors return 8 (n) or 4 (p) times
@@ -48,14 +48,14 @@ xnd1bias nd1 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; I/8, keeps the diodes fast a
 xnd2bias nd2 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; matches xnd1bias
 xnd1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=2u ; L 2 um for a low drain sensitivity, since xnsink sits on vbn
 xnd2 nd2 nd2 vss vss sg13_lv_nmos w=2u l=1u ; takes the capacitor current, L 1 um keeps this node fast at full scale
-xnsink vbn nd1 vss vss sg13_lv_nmos w=2u l=2u m=8 ; 8 copies of xnd1
+xnsink nout nd1 vss vss sg13_lv_nmos w=2u l=2u m=8 ; 8 copies of xnd1
 xncross ncross nd2 vss vss sg13_lv_nmos w=2u l=1u m=8 ; 8 copies of xnd2
 xncross_cas nd3 nlevel ncross vss sg13_lv_nmos w=1u l=1u ; holds ncross a little above vbn, like xnsink's drain
 xnlevel vss vbn nlevel vdd sg13_lv_pmos w=8u l=1u ; vbn shifted up for the cascode gate
 xnlevel_src nlevel ibias_p vdd vdd sg13_lv_pmos w=2u l=1u ; 0.25 uA
 xnd3 nd3 nd3 vdd vdd sg13_lv_pmos w=4u l=1u ; output source reference
 xnsrc nsrc nd3 vdd vdd sg13_lv_pmos w=4.2u l=1u ; 5 % above xnd3, trims the mirrors' drain mismatch at 1/16 and full scale
-xnsrc_cas vbn ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain near xnd3's
+xnsrc_cas nout ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain near xnd3's
 
 * n slew boost
 * The comparator adds tail current only when nsense is more than about 30 mV from nref, so the
@@ -99,12 +99,12 @@ xpd2bias pd2copy vbn vss vss sg13_lv_nmos w=3u l=8u ; matches xpd1bias
 xpd2lim pd2 ibias_n pd2copy vss sg13_lv_nmos w=0.5u l=4u ; matches xpd1lim
 xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ; amplifier diode, short for a fast node
 xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u ; matches xpd1, takes the capacitor current
-xpsrc vbp pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd1
+xpsrc pout pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd1
 xpcross pcross pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd2
 xpcross_cas pd3 ibias_n pcross vdd sg13_lv_pmos w=8u l=0.5u ; holds xpcross's drain near xpd2's
 xpd3 pd3 pd3 vss vss sg13_lv_nmos w=4u l=2u ; output sink reference
 xpsink psink pd3 vss vss sg13_lv_nmos w=4u l=2u ; 1:1 with xpd3
-xpsink_cas vbp ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain near xpd3's
+xpsink_cas pout ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain near xpd3's
 
 * p slew boost
 * Pulls vbp up while psense is more than about 30 mV above ibias_p, after a falling code step. The
@@ -117,21 +117,21 @@ xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=8u l=1u ; matches xpsc_a
 xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail
 xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
 xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ; boost limit 3 uA
-xpboost vbp psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
+xpboost pout psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
 
 * Dump sink
 xdkeep dforce ibias_p vdd vdd sg13_lv_pmos w=0.4u l=1u ; 50 nA keeps xdforce above its 0 V leakage at full scale
-xdforce dforce vgd vss vss sg13_lv_nmos w=4u l=8u ; W/L 0.5, 50 nA above 0 V gate at fast_hot
+xdforce dforce dgate vss vss sg13_lv_nmos w=4u l=8u ; W/L 0.5, 50 nA above 0 V gate at fast_hot
 xdff dforce dffr cap_cmim w=35u l=35u ; 1.8 pF, crossover G_amp/C_ff
-xdffr dffr vgd vss rppd w=0.5u l=20u ; 10 k, zero near the crossover at code 0
+xdffr dffr dgate vss rppd w=0.5u l=20u ; 10 k, zero near the crossover at code 0
 xdin_a dload dsense dtail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
-xdin_b vgd nref dtail vdd sg13_lv_pmos w=10u l=1u ; same force level as the n mirror
+xdin_b dout nref dtail vdd sg13_lv_pmos w=10u l=1u ; same force level as the n mirror
 xdload_a dload dload vss vss sg13_lv_nmos w=0.5u l=8u ; 1/8 of xdforce
-xdload_b vgd dload vss vss sg13_lv_nmos w=0.5u l=8u ; matches xdload_a
+xdload_b dout dload vss vss sg13_lv_nmos w=0.5u l=8u ; matches xdload_a
 xdtail dtail tailref_d vdd vdd sg13_lv_pmos w=8u l=2u ; 4:1 with xdtailref
 xdtailref tailref_d tailref_d vdd vdd sg13_lv_pmos w=2u l=2u ; tail reference diode
 xdtaillim tailref_d ibias_n dtailcopy vss sg13_lv_nmos w=1u l=2u ; caps the tail reference
-xdtailcopy dtailcopy vgd vss vss sg13_lv_nmos w=0.25u l=8u ; 1/16 of xdforce, tail I/4
+xdtailcopy dtailcopy dgate vss vss sg13_lv_nmos w=0.25u l=8u ; 1/16 of xdforce, tail I/4
 
 * Wire loads
 Cwnref nref vss 5f
@@ -154,7 +154,8 @@ Cwpd3 pd3 vss 2f
 Cwptail ptail vss 3f
 Cwpsc_a psc_a vss 2f
 Cwpboost pboost_lim vss 3f
-Cwvgd vgd vss 3f
+Cwdgate dgate vss 2f
+Cwdout dout vss 1f
 Cwdload dload vss 2f
 Cwdtail dtail vss 3f
 Cwtailref_d tailref_d vss 2f

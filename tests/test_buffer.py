@@ -7,15 +7,106 @@ import pytest
 from measure import buffer, waves
 
 
-def write_loop(folder, loop, code, gain_at_dc, pole_hz, second_hz):
+OUTPUT_OHM = 2e5
+
+
+def line_impedance(s):
+    return 1 / (1e-6 + s * 1e-11)
+
+
+def injection_runs(gain):
+    """Voltage and current injection results at a break whose loop gain is the given one.
+
+    The amplifier is a voltage source -A v(line) behind OUTPUT_OHM, and the line is a conductance
+    and 10 pF, so that neither injection alone gives the loop gain.
+    """
     frequency = np.logspace(-2, 9, 221)
     s = 2j * math.pi * frequency
-    gain = gain_at_dc / ((1 + s / (2 * math.pi * pole_hz)) * (1 + s / (2 * math.pi * second_hz)))
-    lines = [" frequency gain_re gain_im"]
-    lines += [f" {f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(frequency, gain)]
-    (folder / f"pm_{loop}_{code}.txt").write_text("\n".join(lines) + "\n")
+    line_ohm = line_impedance(s)
+    amplifier = gain * (line_ohm + OUTPUT_OHM) / line_ohm
+    line = 1 / (1 + amplifier + OUTPUT_OHM / line_ohm)
+    amp = line - 1
+    node = 1 / (1 / line_ohm + (1 + amplifier) / OUTPUT_OHM)
+    through = node * (1 + amplifier) / OUTPUT_OHM
+    return frequency, amp, line, through
+
+
+def write_runs(folder, loop, code, frequency, amp, line, through):
+    voltage = [" frequency amp_re amp_im line_re line_im"]
+    voltage += [f" {f:.12e} {a.real:.12e} {a.imag:.12e} {v.real:.12e} {v.imag:.12e}"
+                for f, a, v in zip(frequency, amp, line)]
+    (folder / f"pm_{loop}_{code}_voltage.txt").write_text("\n".join(voltage) + "\n")
+    current = [" frequency break_re break_im"]
+    current += [f" {f:.12e} {i.real:.12e} {i.imag:.12e}" for f, i in zip(frequency, through)]
+    (folder / f"pm_{loop}_{code}_current.txt").write_text("\n".join(current) + "\n")
+
+
+def two_pole_gain(frequency, gain_at_dc, pole_hz, second_hz):
+    s = 2j * math.pi * frequency
+    return gain_at_dc / ((1 + s / (2 * math.pi * pole_hz)) * (1 + s / (2 * math.pi * second_hz)))
+
+
+def write_loop(folder, loop, code, gain_at_dc, pole_hz, second_hz):
+    frequency = np.logspace(-2, 9, 221)
+    gain = two_pole_gain(frequency, gain_at_dc, pole_hz, second_hz)
+    write_runs(folder, loop, code, *injection_runs(gain))
     unity = frequency[np.argmin(abs(abs(gain) - 1))]
     return 180 - math.degrees(math.atan(unity / pole_hz) + math.atan(unity / second_hz))
+
+
+def read_runs(folder, loop, code):
+    return (waves.read_wrdata(folder / f"pm_{loop}_{code}_voltage.txt"),
+            waves.read_wrdata(folder / f"pm_{loop}_{code}_current.txt"))
+
+
+def test_double_injection_known_answer(tmp_path):
+    print("buffer: the loop gain from both injections, where neither alone gives it")
+    frequency = np.logspace(-2, 9, 221)
+    gain = two_pole_gain(frequency, 1000, 1e3, 2e6)
+    _, amp, line, through = injection_runs(gain)
+    write_runs(tmp_path, "n", 1, frequency, amp, line, through)
+    result_frequency, result = waves.double_injection(*read_runs(tmp_path, "n", 1))
+    assert np.allclose(result_frequency, frequency)
+    assert np.allclose(result, gain, rtol=1e-6)
+    voltage_alone = -amp / line
+    current_alone = through / (1 - through)
+    assert not np.allclose(voltage_alone, gain, rtol=0.1)
+    assert not np.allclose(current_alone, gain, rtol=0.1)
+
+
+def test_double_injection_swapped_nodes(tmp_path):
+    print("buffer: a voltage run with the amplifier and line columns swapped fails")
+    frequency, amp, line, through = injection_runs(two_pole_gain(np.logspace(-2, 9, 221), 1000, 1e3, 2e6))
+    write_runs(tmp_path, "n", 1, frequency, line, amp, through)
+    with pytest.raises(waves.MeasureError):
+        waves.double_injection(*read_runs(tmp_path, "n", 1))
+
+
+def test_double_injection_runs_swapped(tmp_path):
+    print("buffer: a current run in place of the voltage run fails")
+    frequency, amp, line, through = injection_runs(two_pole_gain(np.logspace(-2, 9, 221), 1000, 1e3, 2e6))
+    write_runs(tmp_path, "n", 1, frequency, amp, line, through)
+    voltage, current = read_runs(tmp_path, "n", 1)
+    with pytest.raises(waves.MeasureError):
+        waves.double_injection(current, voltage)
+
+
+def test_double_injection_frequencies_differ(tmp_path):
+    print("buffer: runs over different frequencies fail")
+    frequency, amp, line, through = injection_runs(two_pole_gain(np.logspace(-2, 9, 221), 1000, 1e3, 2e6))
+    write_runs(tmp_path, "n", 1, frequency, amp, line, through)
+    voltage, current = read_runs(tmp_path, "n", 1)
+    current["frequency"] = current["frequency"] * 1.01
+    with pytest.raises(waves.MeasureError):
+        waves.double_injection(voltage, current)
+
+
+def test_pm_missing_current_run(tmp_path):
+    print("buffer: a loop with its voltage run alone fails")
+    write_loop(tmp_path, "n", 4095, 1000, 1e3, 2e6)
+    (tmp_path / "pm_n_4095_current.txt").unlink()
+    with pytest.raises(waves.MeasureError):
+        buffer.margin(tmp_path, "n", 4095)
 
 
 def test_pm_known_answer(tmp_path):
@@ -302,3 +393,66 @@ def test_pm_codes_known_answer(tmp_path):
     assert result["p_worst_code"] == 4095
     assert result["p_min_deg"] == pytest.approx(expected["p"][4095], abs=2.0)
     assert result["dump_min_deg"] == pytest.approx(expected["d"][1], abs=2.0)
+
+
+def second_order_step(time, step_time, before, step, damping, natural_hz):
+    """Underdamped second-order step response, whose overshoot is exp(-pi z / sqrt(1 - z^2))."""
+    after = np.clip(time - step_time, 0, None)
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - damping ** 2)
+    phase = math.acos(damping)
+    response = 1 - np.exp(-damping * omega * after) * np.sin(damped * after + phase) / math.sqrt(1 - damping ** 2)
+    return before + step * np.where(time >= step_time, response, 0.0)
+
+
+def step_table(n_damping, p_damping, n_step=0.1e-6, p_step=-0.1e-6):
+    time = np.linspace(0, 5.5e-6, 55001)
+    copy_n = second_order_step(time, 0.5e-6, 10e-6, n_step, n_damping, 4e6)
+    copy_p = second_order_step(time, 3e-6, 10e-6, p_step, p_damping, 4e6)
+    return {"time": time, "copy_n": copy_n, "copy_p": copy_p}
+
+
+def expected_overshoot(damping):
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
+def test_step_overshoot_known_answer():
+    print("buffer: overshoot of a small step in percent of the step, up and down")
+    result = buffer.step_figures(step_table(0.5, 0.15), 0.5e-6, 3e-6, 5.5e-6)
+    assert result["n_overshoot_pct"] == pytest.approx(expected_overshoot(0.5), abs=0.5)
+    assert result["p_overshoot_pct"] == pytest.approx(expected_overshoot(0.15), abs=0.5)
+
+
+def test_step_overshoot_other_order():
+    print("buffer: the same with the copies' damping and step signs exchanged")
+    result = buffer.step_figures(step_table(0.15, 0.5, n_step=-0.1e-6, p_step=0.1e-6), 0.5e-6, 3e-6, 5.5e-6)
+    assert result["n_overshoot_pct"] == pytest.approx(expected_overshoot(0.15), abs=0.5)
+    assert result["p_overshoot_pct"] == pytest.approx(expected_overshoot(0.5), abs=0.5)
+
+
+def test_step_overdamped_has_no_overshoot():
+    table = step_table(0.5, 0.5)
+    time = table["time"]
+    after = np.clip(time - 0.5e-6, 0, None)
+    table["copy_n"] = 10e-6 + 0.1e-6 * (1 - np.exp(-after / 50e-9)) * (time >= 0.5e-6)
+    assert buffer.step_figures(table, 0.5e-6, 3e-6, 5.5e-6)["n_overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_missing():
+    print("buffer: a copy that does not step fails")
+    table = step_table(0.5, 0.5)
+    table["copy_p"] = np.full_like(table["time"], 10e-6)
+    with pytest.raises(waves.MeasureError):
+        buffer.step_figures(table, 0.5e-6, 3e-6, 5.5e-6)
+
+
+def test_step_record_too_short():
+    table = step_table(0.5, 0.5)
+    short = {name: values[:50000] for name, values in table.items()}
+    with pytest.raises(waves.MeasureError):
+        buffer.step_figures(short, 0.5e-6, 3e-6, 5.5e-6)
+
+
+def test_step_times_out_of_order():
+    with pytest.raises(waves.MeasureError):
+        buffer.step_figures(step_table(0.5, 0.5), 3e-6, 0.5e-6, 5.5e-6)
