@@ -131,11 +131,11 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - 57.0 us
      - schematic, channel bench, sign-off run
    * - Supply current while calibrating at full scale
-     - 150.1 uA at typical
-     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - 164.2 uA at typical
+     - schematic, channel bench, signoff sim at typical, 2026-12-26
    * - Supply current after done at full scale
-     - 82.7 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
-     - schematic, channel bench and stress bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - 96.8 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
+     - schematic, channel bench (signoff sim at typical, 2026-12-26) and stress bench (clean-clone run of commit 8bc1603, 2026-12-25)
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
@@ -149,20 +149,23 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - 5.32 % at worst (tap 4, fast_hot)
      - extracted splitter, taps bench, sign-off run
    * - Buffer phase margin, 10 pF
-     - 56.8 deg at worst (p loop, full scale, slow_cold); 40.0 deg on the n loop at code 1, slow_lowres_hot (not met)
-     - extracted splitter, pm and pm_codes benches, sign-off run
+     - 57.7 deg at worst at full scale and 1/16 (n loop, 1/16, fast_highres_cold), each loop broken at its bias line; 56.4 deg at the crossings (n loop, full scale, slow_lowres_cold); 54.0 deg on the n loop at code 128, fast_highres_cold (not met)
+     - extracted splitter, pm and pm_codes benches, signoff sim at the five corners and make crossings, 2026-12-26
    * - Bias settling, 1/16 to full scale into 10 pF
-     - 2.24 us up, 2.36 us down (slow_lowres_hot)
-     - extracted splitter, settle bench, sign-off run
+     - 2.05 us up (typical); 3.52 us down (slow_cold), above 3 us at four corners (not met)
+     - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-26
    * - Bias overshoot of a code step, 1/16 to full scale and back into 10 pF
-     - going up, the n copy 49.6 to 67.1 % past its final value and the p copy 21.3 to 32.6 %; going down, the n copy 77.6 to 96.1 % below its final value and the p copy 61.8 to 76.9 %
-     - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-25
+     - going up, the n copy 49.2 to 51.4 % past its final value and the p copy 28.5 to 59.8 %; going down, the n copy 73.2 to 87.5 % below its final value and the p copy 73.1 to 78.5 %
+     - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-26
+   * - Copy overshoot after a 100 nA step into the force node at full scale, 10 pF
+     - n copy 7.4 to 14.9 % of the step, p copy 14.3 to 18.4 %
+     - extracted splitter, pm_step bench, signoff sim at the five corners, 2026-12-26
    * - Calibrated error, 3 sigma of 30 samples
      - +7.42 % at fast_hot, -1.42 % at the other end of the three corners
      - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 8bc1603 (2026-12-25)
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
-     - 1.59 to 1.86 nA rms, 166 to 173 ppm of the copy's current (1.69 nA at typical); 178 to 208 pA per root hertz at 10 Hz, 18.6 to 21.5 at 1 kHz
-     - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-24
+     - 1.67 to 1.88 nA rms, 169 to 205 ppm of the copy's current (1.71 nA at typical); 187 to 211 pA per root hertz at 10 Hz, 19.4 to 21.7 at 1 kHz
+     - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-26
    * - Drift after calibration at 27 C, trim frozen
      - -8.39 to -8.66 % at 0 C, +13.33 to +14.67 % at 70 C (about +0.32 %/K)
      - model's code from schematic trim and oscillator runs at 27 C, then the schematic trim sweep at 0 and 70 C, model_drift bench, signoff sim at the five corners' process and supply, 2026-12-24
@@ -224,9 +227,9 @@ typical and fast_hot come from a signoff sim run of the model bench on 2026-12-2
 Bias copies
 -----------
 
-A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: nref for the n copy, 0.26 to 0.39 V over the corners (255.6 mV at fast_hot, 385.7 mV at slow_cold), and 0.31 to 0.47 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +6.2 to +11.2 % (copy bench, 20 runs, sign-off run). Cascode a copy whose drain can't sit near the force level.
+A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: the voltage of out for the n copy, which is nref within the n loop's offset, 0.24 to 0.40 V over the corners and mismatch samples, and 0.31 to 0.49 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +5.7 to +12.5 % (copy bench, 20 runs, signoff sim at the five corners, 2026-12-26). Cascode a copy whose drain can't sit near the force level.
 
-A change of the splitter code moves the bias far past its new value before it settles within 3 us (see Figures): after a step from full scale to 1/16 the n copy falls to a few percent of its final current. Hold an amplifier whose bias must not collapse out of use for 3 us after you change the code.
+A change of the splitter code moves the bias far past its new value before it settles (see Figures): after a step from full scale to 1/16 the n copy falls to about 12 % of its final current, and the p copy settles within 1 % after up to 3.52 us. Hold an amplifier whose bias must not collapse out of use for 3.6 us after you change the code.
 
 Area
 ----
@@ -244,8 +247,8 @@ Area
      - 25,361 die (14,980 core, 6,269 of cells)
      - OpenROAD flow, flow bench, signoff sim of 2026-12-25
    * - Master, buffer, ramp and comparator
-     - about 26,000
-     - estimated, not drawn: twice the 13,000 um2 of device area in their schematics (MOS 3,760, rppd 1,075, MIM 8,143)
+     - about 27,400
+     - estimated, not drawn: twice the 13,700 um2 of device area in their schematics (MOS 3,800, rppd 1,090, MIM 8,820, summed from the schematics' W and L)
 
 Plots
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck, DR36 and DR37 from the model's mismatch bench, and DR38 from its drift bench. R8 to R13 came from a later reading of the whole design and from runs on a clean clone: the offset bench, model_mc, the settle bench, twelve channel samples at typical and short decks of the ramp and comparator. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults DR1 to DR9, each with its failing case. A second reading of the plan and the specification added DR10 to DR14, which were then run on the first-cut circuits. The faults DR15 to DR28 were found in the first cut from its sign-off figures, from scratch runs of measure/ on made-up inputs and from the kit's mismatch files. DR29 to DR35 came with the model, the rest of the logic and its flow, from the logic bench, the flow and scratch runs of the channel deck, DR36 and DR37 from the model's mismatch bench, and DR38 from its drift bench. R8 to R14 came from a later reading of the whole design and from runs on a clean clone: the offset bench, model_mc, the settle bench, twelve channel samples at typical and short decks of the ramp and comparator. The table gives each fault's severity, the fix that the design carries, the test or run that covers it, and where it stands.
 
 Unless a status says otherwise, its figures come from the sign-off run of 2026-12-24: one `.ci/run` on a clean clone, which ran `signoff run signoff/temtrim.toml` on the schematic of every block but the splitter, which is simulated from its extracted layout, and `signoff run signoff/splitter.toml` on the drawn splitter alone. Figures are with nominal devices unless a status names mismatch samples. Figures that name scratch runs were read once from decks that were not kept.
 
@@ -94,13 +94,13 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The settle testbench loads both outputs with 10 pF and reports the later of the two settling times.
      - settle testbench, row bias_settle
-     - Met (DR21): 2.24 us at worst (slow_lowres_hot, vbp later than vbn by 0.77 us), the downward step 2.36 us (slow_lowres_hot), extracted splitter.
+     - bias_settle met: 2.05 us at worst (typical, vbp later than vbn by 0.83 us). The downward step misses at four corners, 3.52 us at worst (slow_cold, the p copy); see R14. Settle bench, signoff sim at five corners, 2026-12-26, extracted splitter.
    * - DR14
      - The dump sink's loop could not be opened, so its stability was never shown.
      - risks
-     - The buffer has separate dforce and dsense ports, joined in the parent. This changes the plan's buffer ports.
+     - The dump amplifier's output (dout) and the dump force device's gate line (dgate) are ports of the buffer, joined in the parent, so that the pm_codes testbench can break the loop there. This changes the plan's buffer ports.
      - pm_codes testbench, row pm_dump_every_code
-     - Met. 70.3 deg at full scale at fast_hot is the least over code 0, every octave code and every corner.
+     - Met. 69.4 deg at full scale at fast_hot is the least over code 0, every octave code and every corner (signoff sim of the pm_codes bench, 2026-12-26).
    * - DR15
      - `waves.phase_margin` took any return ratio. With its sign swapped (positive feedback) a made-up loop read 231.9 deg instead of 51.9 deg, and the 55 deg rows passed.
      - risks
@@ -140,15 +140,15 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - DR21
      - bias_settle missed 3 us at the extreme corners (4.71 us at fast_hot), and no row held the downward step from full scale to 1/16.
      - blocks
-     - Symmetric amplifiers with a 3 pF capacitor from the force node into a low-impedance diode, whose mirrors return 8 (n) or 4 (p) times that current to the line, and a slew boost that drives PMOS gates only. The settle testbench prints the overshoot and the downward step; a row of the project's own, bias_settle_down, holds it to 3 us.
+     - Symmetric amplifiers with a capacitor from the force node into a low-impedance diode, whose degenerated mirrors return a multiple of that current to the line (n loop 7.0 at 1/16, 5.2 at full scale), and a slew boost that drives PMOS gates only. The settle testbench prints the overshoot and the downward step; a row of the project's own, bias_settle_down, holds it to 3 us.
      - settle testbench (extracted splitter, both outputs loaded with 10 pF), rows bias_settle and bias_settle_down
-     - Met. bias_settle 2.24 us and bias_settle_down 2.36 us at worst, both at slow_lowres_hot; the upward step overshoots by 50 to 67 % of its final value, the downward step by 78 to 96 % (settle testbench, extracted splitter).
+     - bias_settle met at 2.05 us at worst (typical). bias_settle_down open at 3.52 us (slow_cold), above 3 us at four corners since the loops were brought to 55 deg (R14); the upward step overshoots by 51 to 60 % of its final value, the downward step by 79 to 88 % (settle testbench, extracted splitter, signoff sim at five corners, 2026-12-26).
    * - DR22
      - The buffer loops lost margin at the low codes (36.7 deg at code 1 at fast_highres_cold, 24.4 deg on the p loop), and where the lv NMOS off-current exceeds a code's current no gate voltage above vss gives that current, so a figure at such a code means nothing.
      - risks
      - The every-code rows are judged over the codes the force device reaches. The pm_codes testbench counts the codes that it can't reach (the force device's current at 0 V gate above the code's current) as pm_codes.unreachable_codes, and a row of the project's own, pm_codes_reachable, holds that count to zero.
      - pm_codes testbench, rows pm_n_every_code, pm_p_every_code, pm_dump_every_code, pm_codes_reachable
-     - pm_p_every_code met at 56.8 deg (full scale, slow_cold) and pm_dump_every_code at 70.3 deg (fast_hot). pm_n_every_code open at 40.0 deg at code 1 at slow_lowres_hot, 71.8 deg or more at every other corner. pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop reads the present figures, code 1 at slow_lowres_hot being the only miss. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
+     - With each loop broken at its line (R14): pm_p_every_code met at 60.7 deg (full scale, fast_hot) and pm_dump_every_code at 69.4 deg (fast_hot). pm_n_every_code open at 54.0 deg at code 128 at fast_highres_cold, the low point at code 128 at every corner (signoff sim of the pm_codes bench at five corners, 2026-12-26). pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop read 40.0 deg at code 1 at slow_lowres_hot, with the loop opened at the sense port. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
    * - DR23
      - The n force device (W/L 0.75, gm/ID about 6) sat about 80 mV into triode at fast_hot, where out was 0.23 to 0.26 V, so a user copy on vbn read -5 to -10 % at a 0.2 V drain; most of master_every_corner's +5.75 % at fast_hot was the copy's drain, not calibration. Raising out to 0.43 V puts the ladder's last devices in triode.
      - risks
@@ -272,22 +272,28 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
    * - R12
      - The settle bench's upward step overshoots 55 % and rings for about 1 us, and the downward step falls 94 % below its final value before it settles.
      - risks
-     - None in the circuit. Rows of the project's own, settle_overshoot_up and settle_overshoot_down, hold the worse copy's overshoot after each step to 25 % at the five corners, and the settle bench prints each copy's overshoot. The cause is the n force node leaving its range during the step. Going up, nforce rises about 0.2 V to the splitter's compliance while the boost slews vbn, and the charge it stores there, most of it on the 3 pF feed-forward capacitor, leaves only through an overshoot of the force current; the boost comparator then trips on alternate sides at about 10 MHz. Going down, nforce falls to vss within 30 ns, the feed-forward diode nd2 cuts off, and vbn is pulled on until the splitter's 0.63 uA has recharged nforce. The p loop follows a copy of vbn and adds its own excursion of pforce to a rail. Scratch runs with ideal clamps of nforce and pforce 40 mV from their references brought the upward step to 7.7 % at typical, and the downward step only to 30 and 43 %, because each loop still lands with its force node off its reference. Three attempts are recorded under Design failures; none held every other row, so the buffer is the first cut.
+     - None in the circuit. Rows of the project's own, settle_overshoot_up and settle_overshoot_down, hold the worse copy's overshoot after each step to 25 % at the five corners, and the settle bench prints each copy's overshoot. The cause is the n force node leaving its range during the step. Going up, nforce rises about 0.2 V to the splitter's compliance while the boost slews vbn, and the charge it stores there, most of it on the 3 pF feed-forward capacitor, leaves only through an overshoot of the force current; the boost comparator then trips on alternate sides at about 10 MHz. Going down, nforce falls to vss within 30 ns, the feed-forward diode nd2 cuts off, and vbn is pulled on until the splitter's 0.63 uA has recharged nforce. The p loop follows a copy of vbn and adds its own excursion of pforce to a rail. Scratch runs with ideal clamps of nforce and pforce 40 mV from their references brought the upward step to 7.7 % at typical, and the downward step only to 30 and 43 %, because each loop still lands with its force node off its reference. Three attempts are recorded under Design failures; none held every other row.
      - settle bench, rows settle_overshoot_up and settle_overshoot_down; pm_codes, pm, copy and noise benches for the attempts' side effects
-     - Open. The first cut overshoots 49.6 to 67.1 % going up (n copy, worst at slow_lowres_hot) and falls 77.6 to 96.1 % below its final value going down (n copy, worst at slow_cold) (settle bench, signoff sim at the five corners, 2026-12-25). The best figures reached were 5.1 % up and 26.6 % down, both at slow_lowres_hot, by a catch that held the force node at rest at the low codes (first attempt). A catch on the high side alone with faster comparators and a filter on the p loop's input brought the upward step to 4.8 % or less at every corner but missed bias_settle_down (3.50 us at slow_lowres_hot) (third attempt).
+     - Open. The buffer overshoots 50.8 to 59.8 % going up (p copy, worst at fast_hot) and falls 78.5 to 87.5 % below its final value going down (n copy, worst at slow_cold) (settle bench, signoff sim at the five corners, 2026-12-26).
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks
      - The model part is built: model_mc reads the copy match at the calibrated code in two passes and takes its error at the user copy on vbn through each sample's bias gain (benches/bias_gain.sp). The comparator and oscillator benches sink the comparator's bias into a master instance of their own with osc_en high. Before the transients, the trim search of the other master benches sets its trim to the code whose splitter input current is nearest 10 uA times the MIM scale. For the flag, a search that ends at 000000 decides it from the count at 000001 when that count is at most TARGET_COUNT + 2 or at least TARGET_COUNT + 5, because a trim step of at most 2 % moves the count by less than 2; after TARGET_COUNT + 3 or + 4 it runs one more window at 000000 after 2 settle cycles, judges cal_fail on that window's count, and done rises 134 clk cycles (67.0 us) after reset release.
      - comparator and oscillator benches, model_mc, model bench; tests/test_model_mc.py, tests/test_model_agreement.py; logic bench: counts of 82 at 000001 with 81 at 000000 (not flagged, no extra window), 85 with 84 (flagged, no extra window), 83 with 83 and 84 with 83 (flagged after the extra window), 84 with 82 and 83 with 81 (not flagged after it), 79 with 77 at 111111 (flagged) and 77 with 79 at 111111 (not flagged), each window's count checked against its code
      - Fixed. The bench search finds code 40 at typical (10.01 uA) and 6 at fast_hot (9.00 uA), where the channel calibrates to 42 and 10. The comparator delay moved from 1.61 to 1.59 ns at typical and from 1.94 to 1.98 ns at fast_hot (1.96 ns with the trim at the channel's code 10, scratch run), the oscillator period from 101.15 to 101.13 ns and from 91.12 to 91.18 ns, and its dead time from 3.02 to 3.00 ns and from 2.84 to 2.90 ns (signoff sim of both benches before and after, 2026-12-25). The logic bench passes the flag's cases (signoff sim of the logic bench, 2026-12-25).
+   * - R14
+     - The pm bench opened loops at the sense port, leaving the capacitor path closed; whole loops had 17 to 46 deg.
+     - blocks
+     - Break at the line, double injection; degenerated mirrors.
+     - pm, pm_codes, pm_step
+     - Met, 57.7 deg or more; bias_settle_down open.
 
 Changes to the plan
 -------------------
 
 The circuits depart from the plan in these points, each for the reason given.
 
-- The buffer's dump port is split into dforce and dsense (DR14), so that the dump loop can be opened like the n and p loops.
+- Each amplifier of the buffer drives a port of its own (nout, pout, dout), which the parent joins to its line (vbn, vbp, dgate), so that the pm testbenches can break each loop where every path passes (DR14, R14). Force and sense stay separate ports.
 - The dump sink holds dump at the force level nref, the same reference as the n mirror's, rather than at nsense, because at code 0 nforce falls to 0 V and a loop referenced to it has no crossover. nref is a diode at a defined 2 uA (DR23).
 - The comparator has no release hysteresis and the ramp cell stretches the trip without memory, because the hysteresis switch and a latched one-shot stopped the transient at the trips (doc/failures.rst).
 - The splitter is drawn, and every testbench of the channel simulates its extraction (DR26).

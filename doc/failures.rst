@@ -323,3 +323,12 @@ fast_highres_cold  4.6 / 0.0 %      88.1 / 13.3 %    1.91 us       2.51 us
 Every other buffer row that the first cut meets was met at the same commit. The pm bench read 56.71 deg at worst (p loop, full scale, slow_cold, against 56.76 deg in the first cut), and pm_codes read 69.7 deg on the n loop (code 128, fast_hot), 56.7 deg on the p loop and 70.3 deg on the dump loop, with codes 1, 2 and 4 unreachable at fast_hot as before. The code-1 point at slow_lowres_hot, 40.0 deg in the first cut, read 133.5 deg, with nforce 54 mV below nref instead of 39 mV. copy_at_force_n read 0.95 % at worst and copy_at_force_p 2.24 % (fast_hot sample 1, 2 of 20 runs outside), against 2.53 % and 3 of 20 in the first cut, and the noise bench read 1.59 to 1.86 nA rms over 0.05 to 150 Hz. The taps bench was not run.
 
 It was not kept, because bias_settle_down missed at slow_lowres_hot. There the resistor's low corner shortens the filter to 0.17 us, the p copy falls 56 % below its final value and settles at 3.50 us. Scratch settle runs of the same circuit with an ideal 100 k gave 2.84 us there and 87 k gave 3.52 us. The buffer is the first cut again.
+
+Buffer loops measured with the capacitor path closed
+----------------------------------------------------
+
+The pm and pm_codes testbenches opened each loop between the force and sense ports and read v(force)/v(sense). The feed-forward capacitor leaves from the force node, so its path stayed closed, and the benches read 96.8 deg for the n loop at full scale. Broken between the amplifier's output and the bias line, with a voltage and a current injection, the loops of that buffer had 17.1 to 31.8 deg (n, full scale), 43.2 to 46.1 deg (n, 1/16) and 32.2 to 40.9 deg (p, full scale) (signoff sim of the pm bench at five corners, 2026-12-26), and a 100 nA step into the n force node at full scale overshot by 62 % of the step at typical (pm_step bench). A break at the force device's gate gave the same full-scale figures, but at 1/16 the tail and diode-bias copies left closed on the line put a right-half-plane pole into the opened network (scratch runs at typical), so the benches break at the line.
+
+The n loop crossed over near 7.5 MHz at full scale, where the force node's 0.3 pF against the reference diode's impedance, and the mirror nodes, added about 70 deg of lag. Lowering the mirror ratio to 3, raising the diode bias and taking 5 pF capacitors (first attempt, scratch runs) gave 60 deg or more at every corner and crossing, but bias_settle rose to 3.0 to 5.2 us and bias_settle_down to 4.7 to 5.6 us: the 1/16 loop crossed over near 0.6 MHz, and the zero at gm_in/C_ff leaves a slow component of about 0.5 us (an estimate from the sizes). Ten output units with 2.2 kOhm of degeneration give a ratio of 7.0 at 1/16 and 5.2 at full scale (typical), which keeps the 1/16 crossover at 0.95 to 1.23 MHz and brings the full-scale crossover to 2.9 to 3.8 MHz. The diode bias rises to 1.6 uA at full scale; the tail is twice the output current, capped at 1.6 uA; cascodes whose gates sit one VGS above each diode hold both output devices at their diode's drain voltage, and the PMOS source mirror has matched cascodes, which took the full-scale offset of out against nref from up to 25 mV without them to 3 mV at most (scratch operating points at five corners). The random offset grew with the diode bias: 9.7 mV sigma at full scale at typical and fast_hot against 3.4 mV before (30 scratch samples each), because the mirrors' mismatch now acts on a standing current three times the input pair's share; the copy testbench shows it in copy_at_force_p, whose p loop copies vbn into a drain held at nref. With their cascode gates biased only through the diode bias, the n loop took about 10 us to start from code 0 (the channel's bias copy read 0.02 uA at the end of the first window, scratch run); 25 nA into each gate brings it up within 3 us. The p loop has 4.8 kOhm of degeneration on a mirror of 5, a tail capped at 3 uA with a diode bias of 0.2 uA, 4 pF, input devices of 2.5 um and a boost of 0.25 uA.
+
+Further attempts at bias_settle_down, each in scratch settle runs at two or more corners and not kept: a larger n boost (the n copy settled in 3.5 to 4 us), a p boost into the p tail (the p copy fell to zero and settled in up to 5.8 us), a p tail following a filtered copy of vbn (4.3 to 5.6 us), a p boost of 1 to 3 uA onto vbp (3.8 to 4.9 us), a sink boost onto vbn (a relaxation oscillation at 1/16), a source follower that feeds the n reference diode when the capacitor pulls current out of it (full-scale margin up to 68 deg, but bias_settle_down 3.9 to 5.1 us), more or less p mirror gain (2.8 to 3.8 us) and a p cascode gate referred to the supply (2.9 to 3.5 us). In the kept design the p copy follows the n loop's undershoot of vbn after a falling step and settles 0.5 to 1.3 us after the n copy, so bias_settle_down misses at four corners (3.14 to 3.52 us) and stands in signoff/pending.

@@ -1,12 +1,14 @@
 * Temtrim dual active-mirror bias buffer
 .subckt temtrim_buffer vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p nout pout dout dgate
 
-* Each loop closes its fast path through a capacitor from the force node into the low-impedance
-* diode on the reference side of a symmetric amplifier, whose mirrors return 8 (n) or 4 (p) times
-* that current to the bias line. The 10 pF line then settles at about 8 gm/C instead of gm/C, and
-* no slew on the line couples back into the force node. The amplifier tail follows the output
-* current up to a cap reached above the 1/16 code, so the loop keeps its shape at the low codes
-* and does not speed up past its second pole at full scale.
+* Each loop closes its fast path through a capacitor from the force node into the diode on the
+* reference side of a symmetric amplifier, whose mirrors return a multiple of that current to the
+* bias line. The mirrors' outputs are degenerated, so that the multiple falls as the code rises
+* (n loop: 7.0 at 1/16, 5.2 at full scale, typical) while the force device's gm grows 5.4 to 5.7
+* times. This keeps the full-scale crossover below the poles of the force node and the mirrors
+* without slowing the low codes.
+* The amplifiers drive nout, pout and dout, which the parent joins to vbn, vbp and dgate. The pm
+* testbenches break each loop there, where every path of the loop passes.
 
 * References
 xbias_n ibias_n ibias_n vss vss sg13_lv_nmos w=6u l=2u ; 5 uA at W/L 3, bias for the limiters and comparators
@@ -30,32 +32,52 @@ xfloor_pamp ptail floor_n vss vss sg13_lv_nmos w=0.15u l=1u ; 1/130 of the diode
 
 * n mirror
 xnforce nforce vbn vss vss sg13_lv_nmos w=6u l=8u ; W/L 0.75 keeps 2.4 nA above 0 V gate at typical, gm near 60 uS at 10 uA
-xnff nforce nd2 cap_cmim w=45u l=45u ; 3 pF, sets the crossover at G_amp/(8 C_ff)
+xnff nforce nd2 cap_cmim w=45u l=45u ; 3 pF, sets the loop's zero with the tail's gm
 
 * n amplifier tail
-xntailcopy ntailcopy vbn vss vss sg13_lv_nmos w=6u l=8u ; copy of xnforce, tail equal to the output current
-xntaillim tailref_n ibias_n ntailcopy vss sg13_lv_nmos w=4u l=4u ; caps the tail near 1.5 uA, reached above 1/16
+xntailcopy ntailcopy vbn vss vss sg13_lv_nmos w=12u l=8u ng=2 ; two copies of xnforce, tail twice the output current
+xntaillim tailref_n ibias_n ntailcopy vss sg13_lv_nmos w=3.6u l=4u ; caps the tail near 1.6 uA; 0.8 uA at 1/16
 xntailref tailref_n tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; tail reference diode
 xntail ntail tailref_n vdd vdd sg13_lv_pmos w=2u l=2u ; 1:1 with xntailref
 
-* n amplifier
-xnin_a nd1 nsense ntail vdd sg13_lv_pmos w=10u l=1u ; weak inversion at every code
-xnin_b nd2 nref ntail vdd sg13_lv_pmos w=10u l=1u ; matches xnin_a
+* n amplifier input and diode bias
+xnin_a nd1 nsense ntail vdd sg13_lv_pmos w=5u l=1u ; weak inversion at every code, half the gate load of 10 um on the force node
+xnin_b nd2 nref ntail vdd sg13_lv_pmos w=5u l=1u ; matches xnin_a
 xndcopy ndcopy vbn vss vss sg13_lv_nmos w=1.5u l=8u ; I/4
-xndlim ndref ibias_n ndcopy vss sg13_lv_nmos w=1u l=4u ; caps the diode bias near 0.4 uA
+xndlim ndref ibias_n ndcopy vss sg13_lv_nmos w=4u l=4u ; caps ndref near 0.8 uA
 xndref ndref ndref vdd vdd sg13_lv_pmos w=2u l=2u ; diode bias reference
-xnd1bias nd1 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; I/8, keeps the diodes fast at full scale
-xnd2bias nd2 ndref vdd vdd sg13_lv_pmos w=1u l=2u ; matches xnd1bias
-xnd1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=2u ; L 2 um for a low drain sensitivity, since xnsink sits on vbn
+xnd1bias ng1 ndref vdd vdd sg13_lv_pmos w=4u l=2u ; twice ndref, 1.6 uA at full scale for a low diode impedance against the force node's 0.3 pF
+xnd2bias ng2 ndref vdd vdd sg13_lv_pmos w=4u l=2u ; matches xnd1bias
+
+* n cascode gates
+* The diode bias passes a diode-connected device on its way into each amplifier diode, which puts
+* the gate of that side's output cascode one cascode VGS above the diode. Both output devices then
+* work at their diode's drain voltage at every code and corner. A fixed 25 nA keeps the gates up
+* while vbn is low, without which the loop took about 10 us to start from code 0. More holds vbn
+* above 10 mV at the codes that the force device's leakage makes unreachable.
+xng1_keep ng1 ibias_p vdd vdd sg13_lv_pmos w=0.4u l=2u ; 25 nA, 1/200 of xbias_p
+xng2_keep ng2 ibias_p vdd vdd sg13_lv_pmos w=0.4u l=2u ; matches xng1_keep
+xnlev1 ng1 ng1 nd1 vss sg13_lv_nmos w=1.2u l=1u ; 1/5 of the cascode at 1/5 of its current
+xnlev2 ng2 ng2 nd2 vss sg13_lv_nmos w=1.2u l=1u ; matches xnlev1
+
+* n amplifier mirrors
+xnd1 nd1 nd1 vss vss sg13_lv_nmos w=2u l=1u ; sink-side diode
 xnd2 nd2 nd2 vss vss sg13_lv_nmos w=2u l=1u ; takes the capacitor current, L 1 um keeps this node fast at full scale
-xnsink nout nd1 vss vss sg13_lv_nmos w=2u l=2u m=8 ; 8 copies of xnd1
-xncross ncross nd2 vss vss sg13_lv_nmos w=2u l=1u m=8 ; 8 copies of xnd2
-xncross_cas nd3 nlevel ncross vss sg13_lv_nmos w=1u l=1u ; holds ncross a little above vbn, like xnsink's drain
-xnlevel vss vbn nlevel vdd sg13_lv_pmos w=8u l=1u ; vbn shifted up for the cascode gate
-xnlevel_src nlevel ibias_p vdd vdd sg13_lv_pmos w=2u l=1u ; 0.25 uA
-xnd3 nd3 nd3 vdd vdd sg13_lv_pmos w=4u l=1u ; output source reference
-xnsrc nsrc nd3 vdd vdd sg13_lv_pmos w=4.2u l=1u ; 5 % above xnd3, trims the mirrors' drain mismatch at 1/16 and full scale
-xnsrc_cas nout ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain near xnd3's
+xnsink nsink nd1 nsdeg vss sg13_lv_nmos w=2u l=1u m=10 ; 10 units of xnd1
+xncross ncross nd2 ncdeg vss sg13_lv_nmos w=2u l=1u m=10 ; 10 units of xnd2
+xnsdeg nsdeg vss vss rppd w=0.5u l=4.4u ; 2.2 kOhm, about 9 mV at 1/16 and 27 mV at full scale
+xncdeg ncdeg vss vss rppd w=0.5u l=4.4u ; matches xnsdeg
+xnsink_cas nout ng1 nsink vss sg13_lv_nmos w=6u l=1u ; holds xnsink's drain at nd1
+xncross_cas nd3 ng2 ncross vss sg13_lv_nmos w=6u l=1u ; holds xncross's drain at nd2
+
+* n source mirror
+* Both mirror devices sit under cascodes with one gate, so their drains match at every supply.
+xnd3 nd3x nd3 vdd vdd sg13_lv_pmos w=8u l=1u ; output source reference, 8 um for headroom at 12 uA and 1.08 V
+xnd3_cas nd3 ncasp nd3x vdd sg13_lv_pmos w=8u l=0.5u ; matches xnsrc_cas
+xnsrc nsrc nd3 vdd vdd sg13_lv_pmos w=8u l=1u ; 1:1 with xnd3
+xnsrc_cas nout ncasp nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain at xnd3's
+xncasp ncasp ncasp vdd vdd sg13_lv_pmos w=0.3u l=4u ; strong inversion, about 0.2 V more than the cascodes' VSG
+xncasp_src ncasp ibias_n vss vss sg13_lv_nmos w=0.6u l=2u ; 0.4 uA
 
 * n slew boost
 * The comparator adds tail current only when nsense is more than about 30 mV from nref, so the
@@ -64,13 +86,13 @@ xnsrc_cas nout ibias_n nsrc vdd sg13_lv_pmos w=8u l=0.5u ; holds xnsrc's drain n
 xnsc_tail nsc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
 xnsc_refn nsc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
 xnsc_refp nsc_refp nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
-xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion, low VGS under the input
-xnsc_b nsc_b nref nsc_tail vss sg13_lv_nmos w=8u l=1u ; matches xnsc_a
+xnsc_a nsc_a nsense nsc_tail vss sg13_lv_nmos w=4u l=1u ; weak inversion, half the gate load of 8 um on the force node
+xnsc_b nsc_b nref nsc_tail vss sg13_lv_nmos w=4u l=1u ; matches xnsc_a
 xnsc_srca nsc_a nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail against each side
 xnsc_srcb nsc_b nsc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; matches xnsc_srca
 xnsc_da nsc_a nsc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
 xnsc_db nsc_b nsc_b vdd vdd sg13_lv_pmos w=0.15u l=2u ; matches xnsc_da
-xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=5u l=1u ; boost limit 0.6 uA, 8 times that at vbn
+xnboost_lim nboost_lim ibias_p vdd vdd sg13_lv_pmos w=5u l=1u ; boost limit 0.6 uA
 xnboost_a ntail nsc_a nboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xnsc_da, little off-state leakage
 xnboost_b ntail nsc_b nboost_lim vdd sg13_lv_pmos w=2u l=1u ; matches xnboost_a
 
@@ -84,39 +106,43 @@ xpcas pforce vcas pcas vss sg13_lv_nmos w=6u l=2u ; holds the copy's drain at th
 
 * p mirror
 xpforce pforce vbp vdd vdd sg13_lv_pmos w=36u l=4u ng=4 ; gm/ID 10 at 10 uA, 144 um2 for 1 % at 3 sigma
-xpff pforce pd2 cap_cmim w=45u l=45u ; 3 pF, sets the crossover at G_amp/(4 C_ff)
+xpff pforce pd2 cap_cmim w=52u l=52u ; 4 pF, sets the loop's zero with the tail's gm
 
 * p amplifier tail
-xptaillim ptail ibias_n ptailcopy vss sg13_lv_nmos w=4u l=4u ; caps the tail near 1.5 uA
+xptaillim ptail ibias_n ptailcopy vss sg13_lv_nmos w=7.2u l=4u ; caps the tail at 3 uA
 xptail ptailcopy vbn vss vss sg13_lv_nmos w=6u l=8u ; copy of xnforce, tail equal to the output current
 
 * p amplifier
-xpin_a pd1 psense ptail vss sg13_lv_nmos w=10u l=1u ; weak inversion at every code
-xpin_b pd2 ibias_p ptail vss sg13_lv_nmos w=10u l=1u ; matches xpin_a
+* The diode bias stays small, so that pd2 follows pforce out of range after a falling code step
+* instead of charging xpff. The tail alone keeps the diodes fast at full scale.
+xpin_a pd1 psense ptail vss sg13_lv_nmos w=2.5u l=1u ; weak inversion at every code, small gate load on the force node
+xpin_b pd2 ibias_p ptail vss sg13_lv_nmos w=2.5u l=1u ; matches xpin_a
 xpd1bias pd1copy vbn vss vss sg13_lv_nmos w=3u l=8u ; I/2
-xpd1lim pd1 ibias_n pd1copy vss sg13_lv_nmos w=0.5u l=4u ; caps the diode bias near 0.2 uA
+xpd1lim pd1 ibias_n pd1copy vss sg13_lv_nmos w=0.5u l=4u ; caps the diode bias at 0.2 uA
 xpd2bias pd2copy vbn vss vss sg13_lv_nmos w=3u l=8u ; matches xpd1bias
 xpd2lim pd2 ibias_n pd2copy vss sg13_lv_nmos w=0.5u l=4u ; matches xpd1lim
-xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ; amplifier diode, short for a fast node
-xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u ; matches xpd1, takes the capacitor current
-xpsrc pout pd1 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd1
-xpcross pcross pd2 vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 ; 4 copies of xpd2
+xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=4u l=0.5u ; amplifier diode, short for a fast node
+xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=4u l=0.5u ; matches xpd1, takes the capacitor current
+xpsrc pout pd1 psdeg vdd sg13_lv_pmos w=4u l=0.5u m=5 ; 5 units of xpd1
+xpcross pcross pd2 pcdeg vdd sg13_lv_pmos w=4u l=0.5u m=5 ; 5 units of xpd2
+xpsdeg psdeg vdd vss rppd w=0.5u l=9.6u ; 4.8 kOhm, ratio 4.0 at 1/16 and 3.2 at full scale (typical)
+xpcdeg pcdeg vdd vss rppd w=0.5u l=9.6u ; matches xpsdeg
 xpcross_cas pd3 ibias_n pcross vdd sg13_lv_pmos w=8u l=0.5u ; holds xpcross's drain near xpd2's
-xpd3 pd3 pd3 vss vss sg13_lv_nmos w=4u l=2u ; output sink reference
-xpsink psink pd3 vss vss sg13_lv_nmos w=4u l=2u ; 1:1 with xpd3
+xpd3 pd3 pd3 vss vss sg13_lv_nmos w=4u l=1u ; output sink reference, L 1 um for a fast node
+xpsink psink pd3 vss vss sg13_lv_nmos w=4u l=1u ; 1:1 with xpd3
 xpsink_cas pout ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain near xpd3's
 
 * p slew boost
-* Pulls vbp up while psense is more than about 30 mV above ibias_p, after a falling code step. The
-* rising step needs none, because the diode bias follows vbn up first.
+* Pulls vbp up by at most 0.25 uA while psense is more than about 30 mV above ibias_p, after a
+* falling code step. A larger boost drives vbp past its final level while the n loop recovers.
 xpsc_tail psc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
 xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
 xpsc_refp psc_refp psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; dead-zone reference diode
-xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=8u l=1u ; weak inversion
-xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=8u l=1u ; matches xpsc_a
+xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=2u l=1u ; weak inversion, small gate load on the force node
+xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=2u l=1u ; matches xpsc_a
 xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail
 xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
-xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=24u l=1u ; boost limit 3 uA
+xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=2u l=1u ; boost limit 0.25 uA
 xpboost pout psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
 
 * Dump sink
@@ -139,7 +165,10 @@ Cwnd1 nd1 vss 2f
 Cwnd2 nd2 vss 2f
 Cwnd3 nd3 vss 2f
 Cwncross ncross vss 2f
-Cwnlevel nlevel vss 2f
+Cwnsink nsink vss 2f
+Cwng1 ng1 vss 2f
+Cwng2 ng2 vss 2f
+Cwncasp ncasp vss 2f
 Cwndref ndref vss 2f
 Cwntail ntail vss 3f
 Cwtailref_n tailref_n vss 2f

@@ -16,7 +16,7 @@ Temtrim is a self-calibrating programmable bias current generator on IHP SG13G2 
                           --> trim[5:0], osc_en, osc_run, chop, done
 ```
 
-Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): a channel run still takes several times the timepoints budgeted, so the whole sign-off takes about three times its CPU budget, and a few buffer rows are missed at single corners or codes. The user guide is doc/datasheet.rst.
+Every block is a transistor circuit, the whole channel calibrates in ngspice at every corner of the specification, and the splitter is drawn, checked with DRC and LVS, and simulated from its extraction in every testbench. The logic, with its serial interface and fail flag, has a self-checking bench around the model, an Icarus reset test and the kit's OpenROAD flow. Several rows are still open (see Results and signoff/pending): a channel run still takes several times the timepoints budgeted, so the whole sign-off takes about three times its CPU budget, and a few buffer rows are missed at some corners or codes. The user guide is doc/datasheet.rst.
 
 ## Using it
 
@@ -39,7 +39,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 |---|---|---|
 | temtrim_master | vdd vss trim0..trim5 osc_en isplit iosc ibias_n ibias_p icomp vgate | NMOS beta multiplier with K = 8 in weak inversion, cascoded so that both core devices see the same drain voltage. Binary rppd trim in the source of the wide device, each segment shorted by 2^(5-k) copies of one switch. Sources 10 uA into isplit and iosc (through a replica of one splitter unit), 5 uA into ibias_n, sinks 5 uA from ibias_p and 10 uA from icomp. |
 | temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
-| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode whose mirrors return 8 (n) or 4 (p) times that current to the line, a tail that follows the loop's output current, and a slew boost on PMOS gates. Force and sense are separate ports so that each loop can be opened. |
+| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p nout pout dout dgate | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode and degenerated mirrors that return a multiple of that current to the line, which falls as the code rises (n loop 7.0 at 1/16 and 5.2 at full scale at typical), a tail that follows the loop's output current, and a slew boost on PMOS gates. Each amplifier drives a port of its own (nout, pout, dout), which the parent joins to its line (vbn, vbp, dgate), so that a testbench can break the loop where every path passes. |
 | temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim charged on the ramp node itself, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
 | temtrim_logic | clk rst_n cal_start osc latch sclk sdi trim[5:0] osc_en osc_run chop done cal_fail word[11:0] sdo code[11:0] | Calibration search, serial shift register and code latch (rtl/). rst_n resets all three, and cal_start reruns the search alone. The code latch holds while latch is high or a search runs. |
 | temtrim_comparator | vdd vss inp inn out icomp chop osc_en | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. chop swaps the input pair's gates and, with transmission gates, the copies and the PMOS mirror as pairs, so that the side carrying the ramp always feeds the mirror's diode and every stage switches the same way in both states. out is held low for about 3 ns after each chop edge while the loads swap. osc_en low powers every stage down with each node at a rail, and holds out low. |
@@ -60,19 +60,19 @@ You must hold rst_n low for at least 2 us after the supply has reached its minim
 
 ## Bias outputs and the drain condition
 
-vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is nref, 0.26 to 0.39 V over the corners and samples of the sign-off run (255.6 mV at fast_hot, 385.7 mV at slow_cold); for the p copy it is 0.31 to 0.47 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -1.9 to +3.0 % at 0.3 V, +2.9 to +7.9 % at 0.6 V and +6.2 to +11.2 % at 0.9 V, against -0.3 to +1.1 % at the force level; the p copy reads -1.3 to +2.5 %, +0.2 to +3.8 % and +0.9 to +4.5 %, against -0.3 to +2.5 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter). A user who can't hold the copy's drain near the force level should cascode it.
+vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is the voltage of out, nref within the n loop's offset, 0.24 to 0.40 V over the corners and samples of the copy testbench; for the p copy it is 0.31 to 0.49 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -2.4 to +4.3 % at 0.3 V, +2.4 to +9.2 % at 0.6 V and +5.7 to +12.5 % at 0.9 V, against -0.6 to +1.0 % at the force level; the p copy reads -1.1 to +3.6 %, +0.3 to +4.9 % and +1.1 to +5.6 %, against -0.1 to +3.7 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter; signoff sim of the copy bench, 2026-12-26). A user who can't hold the copy's drain near the force level should cascode it.
 
 ## Results
 
-The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The rows that this run did not change are as in the earlier runs (7f56594 on 2026-12-24, 16108fc and 7e08a25 on 2026-12-25). The rows settle_overshoot_up and settle_overshoot_down were added after that run, and their figures come from signoff sim of the settle bench at five corners (2026-12-25). In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The rows that this run did not change are as in the earlier runs (7f56594 on 2026-12-24, 16108fc and 7e08a25 on 2026-12-25). The buffer changed after that run: its loops are now judged broken at the bias line, and its mirrors were changed for phase margin (doc/failures.rst). The buffer's rows (pm_*, bias_settle, bias_settle_down, settle_overshoot_*, dump_level_*, copy_at_force_*) come from signoff sim of the pm, pm_codes, settle, copy and taps benches at the five corners on 2026-12-26, and channel_typical, supply_current and channel_timepoints from signoff sim of the channel at typical on the same day; the other rows were not run with the changed buffer before this table was written. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
-| channel_typical | 9.2 to 10.8 uA | 10.22 uA at typical (code 42; 9.05 uA untrimmed) | met |
+| channel_typical | 9.2 to 10.8 uA | 10.23 uA at typical (code 42; 9.05 uA untrimmed) | met |
 | master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.26 uA at slow_lowres_hot sample 1; 10.06 to 10.26 uA over the 12 runs | met |
 | master_every_corner | -8 to 8 % | +5.92 % at fast_hot (least +1.73 %) | met |
 | calibration_done | 60 us | 57.0 us at every corner and sample | met |
-| supply_current | 180 uA | 150.1 uA at typical | met |
+| supply_current | 180 uA | 164.2 uA at typical | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
 | trim_span_high | at least 11.2 uA | 11.37 uA at slow_cold | met |
 | trim_step | 2 % | 1.86 % at fast_highres_cold | met |
@@ -81,11 +81,11 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | startup_kick_release (own, codes 100000 and 000000) | 10 nA | 0.0035 nA at fast_hot | met |
 | comparator_delay | 2 ns | 1.98 ns at fast_hot (the worse chop state; comparator biased from a calibrated master) | met |
 | oscillator_period | 80 to 120 ns | 92.3 ns at fast_hot, 113.5 ns at slow_cold (mean of the two chop states; ramp fed through a copy of the master's enable switch) | met |
-| pm_n_full | 55 deg | 96.8 deg at fast_hot | met |
-| pm_n_sixteenth | 55 deg | 73.6 deg at fast_hot | met |
-| pm_p_full | 55 deg | 56.8 deg at slow_cold | met |
-| pm_p_sixteenth | 55 deg | 72.7 deg at slow_cold | met |
-| bias_settle | 3 us | 2.24 us at slow_lowres_hot (vbp; overshoot 67 %) | met |
+| pm_n_full | 55 deg | 59.9 deg at slow_lowres_hot | met |
+| pm_n_sixteenth | 55 deg | 57.7 deg at fast_highres_cold | met |
+| pm_p_full | 55 deg | 60.7 deg at fast_hot | met |
+| pm_p_sixteenth | 55 deg | 66.3 deg at fast_hot | met |
+| bias_settle | 3 us | 2.05 us at typical (vbp) | met |
 | tap11 to tap4 (3 sigma of 30 samples) | 10 % | 5.32 % (tap 4) at fast_hot | met |
 | tap11_tight to tap4_tight (stretch) | 5 % | 5.32 % (tap 4) at fast_hot; the others 3.35 % or less | printed |
 | taps_hot (stretch) | 30 % | 63.1 % at fast_hot | printed |
@@ -93,17 +93,17 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | calibration_after_ramp (own) | -8 to 8 % | +2.86 % at slow_lowres_hot | met |
 | copy_drains (own) | 20 mV | 1.34 mV at fast_hot | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
-| bias_settle_down (own) | 3 us | 2.36 us at slow_lowres_hot | met |
-| settle_overshoot_up (own) | 25 % | 67.1 % at slow_lowres_hot (n copy); 49.6 % or more at every corner (signoff sim) | open |
-| settle_overshoot_down (own) | 25 % | 96.1 % at slow_cold (n copy); 77.6 % or more at every corner (signoff sim) | open |
-| pm_n_every_code (own) | 55 deg | 40.0 deg at code 1, slow_lowres_hot; 71.8 deg or more at the other corners | open |
-| pm_p_every_code (own) | 55 deg | 56.8 deg at full scale, slow_cold | met |
+| bias_settle_down (own) | 3 us | 3.52 us at slow_cold (vbp); 3.14 to 3.37 us at fast_hot, slow_lowres_hot and fast_highres_cold, 2.80 us at typical | open |
+| settle_overshoot_up (own) | 25 % | 59.8 % at fast_hot (p copy); 50.8 % or more at every corner | open |
+| settle_overshoot_down (own) | 25 % | 87.5 % at slow_cold (n copy); 78.5 % or more at every corner | open |
+| pm_n_every_code (own) | 55 deg | 54.0 deg at code 128, fast_highres_cold; 56.2 deg or more at the other corners | open |
+| pm_p_every_code (own) | 55 deg | 60.7 deg at full scale, fast_hot | met |
 | pm_codes_reachable (own) | 0 codes | 3 codes (1, 2 and 4) at fast_hot | open |
-| pm_dump_every_code (own) | 55 deg | 70.3 deg at fast_hot | met |
-| dump_level_sixteenth (own) | 10 mV | -9.71 mV at fast_hot | met |
-| dump_level_full (own) | 10 mV | 7.26 mV at slow_cold | met |
-| copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 1.07 % at fast_highres_cold sample 1 | met |
-| copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.53 % at fast_hot sample 1 | open |
+| pm_dump_every_code (own) | 55 deg | 69.4 deg at fast_hot | met |
+| dump_level_sixteenth (own) | 10 mV | -7.44 mV at fast_hot | met |
+| dump_level_full (own) | 10 mV | -2.29 mV at fast_highres_cold | met |
+| copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 0.95 % at fast_highres_cold sample 4 | met |
+| copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 3.69 % at fast_hot sample 4; 4 of 20 runs outside | open |
 | comparator_offset (own, 3 sigma of 30 samples, mean of the chop states) | 6 mV | -5.27 mV at slow_cold, 3.34 mV at fast_hot; each state alone about 9 mV sigma | met |
 | logic_bench | 0 failures | 0 of 1986 checks | met |
 | logic_reset | 0 unknown outputs | 0 | met |
@@ -112,12 +112,12 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
 | model_agreement | -2 to 2 % | -0.154 % at slow_lowres_hot; -0.067 to +0.005 % at the other corners (signoff sim of the model bench, see below) | met |
-| channel_timepoints (own) | 120,000 | 109,401 at typical | met |
+| channel_timepoints (own) | 120,000 | 109,350 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
 | model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +7.42 % at fast_hot (least -1.42 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs now carry the same bias and ramp load, reads +7.42 % at fast_hot (3 sigma of 30 samples, least +3.23 %, signoff sim of model_mc, 2026-12-25) against the +6.53 % above. The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-24) miss pm_p_full at slow_cold_high_supply (53.5 deg) and dump_level_sixteenth at fast_highres_hot (-10.27 mV); both are listed in signoff/pending.
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs now carry the same bias and ramp load, reads +7.42 % at fast_hot (3 sigma of 30 samples, least +3.23 %, signoff sim of model_mc, 2026-12-25) against the +6.53 % above. The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
 
 ### Model against the channel
 
@@ -156,7 +156,7 @@ Each bench's share, from the elapsed time of each run (from its command file to 
 
 model_mc took 97.8 minutes against 60.4 in the run of 7e08a25, because the oscillator and comparator decks now find the calibrated code for the comparator's bias before their transients.
 
-A channel run at typical takes 109,401 timepoints (printed as channel.timepoints; own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
+A channel run at typical takes 109,350 timepoints with the changed buffer (signoff sim, 2026-12-26; 109,401 in the sign-off run; printed as channel.timepoints, own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
 | Kind of event | Timepoints | Share |
 |---|---|---|
