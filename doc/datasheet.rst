@@ -227,6 +227,8 @@ typical and fast_hot come from a signoff sim run of the model bench on 2026-12-2
 Bias copies
 -----------
 
+Load each of vbn and vbp with 10 pF to vss, the load for which the phase margin and settling in Figures hold. The least load that kept both loops stable in scratch runs of the pm testbench at the five corners is 1 pF on each line: there the p loop keeps 12.7 deg at full scale at fast_hot, and a 100 nA step into pforce overshoots by 51 % before it dies out. With 0.5 pF the p loop has -0.5 deg at full scale at fast_hot, so the line is not stable there.
+
 A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: the voltage of out for the n copy, which is nref within the n loop's offset, 0.24 to 0.40 V over the corners and mismatch samples, and 0.31 to 0.49 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +5.7 to +12.5 % (copy bench, 20 runs, signoff sim at the five corners, 2026-12-26). Cascode a copy whose drain can't sit near the force level.
 
 A change of the splitter code moves the bias far past its new value before it settles (see Figures): after a step from full scale to 1/16 the n copy falls to about 12 % of its final current, and the p copy settles within 1 % after up to 3.52 us. Hold an amplifier whose bias must not collapse out of use for 3.6 us after you change the code.

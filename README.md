@@ -62,6 +62,8 @@ You must hold rst_n low for at least 2 us after the supply has reached its minim
 
 vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is the voltage of out, nref within the n loop's offset, 0.24 to 0.40 V over the corners and samples of the copy testbench; for the p copy it is 0.31 to 0.49 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -2.4 to +4.3 % at 0.3 V, +2.4 to +9.2 % at 0.6 V and +5.7 to +12.5 % at 0.9 V, against -0.6 to +1.0 % at the force level; the p copy reads -1.1 to +3.6 %, +0.3 to +4.9 % and +1.1 to +5.6 %, against -0.1 to +3.7 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter; signoff sim of the copy bench, 2026-12-26). A user who can't hold the copy's drain near the force level should cascode it.
 
+Load each of vbn and vbp with 10 pF to vss: the phase margins and settling times below are for that load. The least load that kept both loops stable in scratch runs of the pm testbench (typical, slow_cold, fast_hot, slow_lowres_hot and fast_highres_cold) is 1 pF on each line, where the p loop keeps 12.7 deg at full scale at fast_hot and a 100 nA step into pforce overshoots by 51 % before it dies out. With 0.5 pF the p loop has -0.5 deg at full scale at fast_hot, so the line is not stable there.
+
 ## Results
 
 The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The rows that this run did not change are as in the earlier runs (7f56594 on 2026-12-24, 16108fc and 7e08a25 on 2026-12-25). The buffer changed after that run: its loops are now judged broken at the bias line, and its mirrors were changed for phase margin (doc/failures.rst). The buffer's rows (pm_*, bias_settle, bias_settle_down, settle_overshoot_*, dump_level_*, copy_at_force_*) come from signoff sim of the pm, pm_codes, settle, copy and taps benches at the five corners on 2026-12-26, and channel_typical, supply_current and channel_timepoints from signoff sim of the channel at typical on the same day; the other rows were not run with the changed buffer before this table was written. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
