@@ -26,6 +26,9 @@ save i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim
 tran 5n 64u
 set wr_singlescale
 set wr_vecnames
+* Print 15 digits: a step of under 1e-15 s at an oscillator trip printed as two equal times at
+* wrdata's default precision, and the record is read as every accepted timepoint.
+set numdgt=15
 wrdata channel.txt i(vdd) i(vcopy) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xchannel.isplit) v(xchannel.xmaster.dosc) v(xchannel.out) v(xchannel.dump) v(osc_run) v(osc_clk)
 .endc

@@ -64,6 +64,9 @@ save v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)
 tran 5n 20u
 set wr_singlescale
 set wr_vecnames
+* Print 15 digits: a step of under 1e-15 s at an oscillator trip printed as two equal times at
+* wrdata's default precision, and the record is read as every accepted timepoint.
+set numdgt=15
 wrdata stress.txt v(osc) v(chop) v(run) v(osc_en) i(vcomp) i(vramp)
 .endc
 .end

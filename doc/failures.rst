@@ -332,3 +332,8 @@ The pm and pm_codes testbenches opened each loop between the force and sense por
 The n loop crossed over near 7.5 MHz at full scale, where the force node's 0.3 pF against the reference diode's impedance, and the mirror nodes, added about 70 deg of lag. Lowering the mirror ratio to 3, raising the diode bias and taking 5 pF capacitors (first attempt, scratch runs) gave 60 deg or more at every corner and crossing, but bias_settle rose to 3.0 to 5.2 us and bias_settle_down to 4.7 to 5.6 us: the 1/16 loop crossed over near 0.6 MHz, and the zero at gm_in/C_ff leaves a slow component of about 0.5 us (an estimate from the sizes). Ten output units with 2.2 kOhm of degeneration give a ratio of 7.0 at 1/16 and 5.2 at full scale (typical), which keeps the 1/16 crossover at 0.95 to 1.23 MHz and brings the full-scale crossover to 2.9 to 3.8 MHz. The diode bias rises to 1.6 uA at full scale; the tail is twice the output current, capped at 1.6 uA; cascodes whose gates sit one VGS above each diode hold both output devices at their diode's drain voltage, and the PMOS source mirror has matched cascodes, which took the full-scale offset of out against nref from up to 25 mV without them to 3 mV at most (scratch operating points at five corners). The random offset grew with the diode bias: 9.7 mV sigma at full scale at typical and fast_hot against 3.4 mV before (30 scratch samples each), because the mirrors' mismatch now acts on a standing current three times the input pair's share; the copy testbench shows it in copy_at_force_p, whose p loop copies vbn into a drain held at nref. With their cascode gates biased only through the diode bias, the n loop took about 10 us to start from code 0 (the channel's bias copy read 0.02 uA at the end of the first window, scratch run); 25 nA into each gate brings it up within 3 us. The p loop has 4.8 kOhm of degeneration on a mirror of 5, a tail capped at 3 uA with a diode bias of 0.2 uA, 4 pF, input devices of 2.5 um and a boost of 0.25 uA.
 
 Further attempts at bias_settle_down, each in scratch settle runs at two or more corners and not kept: a larger n boost (the n copy settled in 3.5 to 4 us), a p boost into the p tail (the p copy fell to zero and settled in up to 5.8 us), a p tail following a filtered copy of vbn (4.3 to 5.6 us), a p boost of 1 to 3 uA onto vbp (3.8 to 4.9 us), a sink boost onto vbn (a relaxation oscillation at 1/16), a source follower that feeds the n reference diode when the capacitor pulls current out of it (full-scale margin up to 68 deg, but bias_settle_down 3.9 to 5.1 us), more or less p mirror gain (2.8 to 3.8 us) and a p cascode gate referred to the supply (2.9 to 3.5 us). In the kept design the p copy follows the n loop's undershoot of vbn after a falling step and settles 0.5 to 1.3 us after the n copy, so bias_settle_down misses at four corners (3.14 to 3.52 us) and stands in signoff/pending.
+
+Channel record with two equal times
+-----------------------------------
+
+In the clean-clone run of the sign-off on 2026-12-26, the channel run at slow_lowres_hot took a step of under 1e-15 s at an oscillator trip 16.527 us into the run. wrdata prints time with ten digits after the point by default, so two rows read 1.6526931162e-05, the post refused the record as not strictly increasing, and master_every_corner, calibration_done, copy_drains and model_agreement had no value at that corner. The channel, channel-ramp and stress decks now print 15 digits (numdgt), which tells such steps apart; the post's check stays as it was.
