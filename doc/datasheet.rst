@@ -161,8 +161,8 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - n copy 7.4 to 14.9 % of the step, p copy 14.3 to 18.4 %
      - extracted splitter, pm_step bench, signoff sim at the five corners, 2026-12-26
    * - Calibrated error, 3 sigma of 30 samples
-     - +7.42 % at fast_hot, -1.42 % at the other end of the three corners
-     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - +8.12 % at fast_hot, -0.88 % at the other end of the three corners (not met)
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, the project's CI run of commit dcfe462 (2026-12-26)
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
      - 1.67 to 1.88 nA rms, 169 to 205 ppm of the copy's current (1.71 nA at typical); 187 to 211 pA per root hertz at 10 Hz, 19.4 to 21.7 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-26

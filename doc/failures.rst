@@ -337,3 +337,17 @@ Channel record with two equal times
 -----------------------------------
 
 In the clean-clone run of the sign-off on 2026-12-26, the channel run at slow_lowres_hot took a step of under 1e-15 s at an oscillator trip 16.527 us into the run. wrdata prints time with ten digits after the point by default, so two rows read 1.6526931162e-05, the post refused the record as not strictly increasing, and master_every_corner, calibration_done, copy_drains and model_agreement had no value at that corner. The channel, channel-ramp and stress decks now print 15 digits (numdgt), which tells such steps apart; the post's check stays as it was.
+
+Calibrated error after the buffer repair
+----------------------------------------
+
+The project's CI run of dcfe462 (2026-12-26) read model_calibrated_error at +8.12 % at fast_hot (3 sigma of 30 samples), against +7.42 % in signoff sim of 2026-12-25 with the buffer whose loops had 17 to 46 deg. The bias gain that the model takes from each sample carries the n loop's offset of the force node against nref. With mismatch on one group of the buffer's devices at a time (30 scratch operating points each, fast_hot, full scale), the offset was 8.44 mV sigma from the two amplifier diodes, 2.72 from the output units, 1.82 from the PMOS source mirror, 1.68 from the diode bias, 1.36 from the degeneration resistors, 1.24 from the input pair and 0.20 from the cascodes; 9.7 mV with all of them. The diodes are 2 um by 1 um at 1.6 uA of bias plus the signal, for a fast node at full scale, so each diode's threshold mismatch reaches the input at about the ratio of the diode's gm to the input pair's. At fast_hot the n force device sits in triode, and a 6 um by 8 um copy's current moved 0.085 %/mV with an offset put in series with the sense input (0.021 %/mV at typical, 0.018 %/mV at slow_cold; scratch operating points).
+
+Attempts, each in scratch runs (loops broken at the line at typical, fast_hot and fast_highres_cold; settle at typical; offset from 30 samples at fast_hot), none kept:
+
+* Diode bias capped at 0.8 uA instead of 1.6: offset 8.10 mV sigma; n loop 57.0 deg at full scale at typical, against 62.0 with the kept buffer.
+* Diode bias capped at 0.4 uA: n loop 50.5 deg at full scale at typical.
+* Diode bias capped at 0.8 uA and the tail cap raised from 1.6 to 2.4 uA, for more input gm: offset 6.91 mV sigma, but the tail's limiter then passes more at 1/16 too, and the n loop had 51.2 to 53.3 deg there; with 3.3 kOhm of degeneration 47.3 to 49.7 deg, and with a tail cap of 3.2 uA 41.8 to 44.2 deg.
+* The same with the tail copying the output current once instead of twice: 64.2 to 64.6 deg at 1/16, but 55.6 deg at full scale at typical and bias_settle_down 3.40 us at typical (2.80 us kept).
+
+Less offset at the same node speed needs less gm in the diodes against the input pair's, which these four change only together with the loops' gain. model_calibrated_error stands in signoff/pending.

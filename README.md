@@ -117,9 +117,9 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | channel_timepoints (own) | 120,000 | 109,350 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +7.42 % at fast_hot (least -1.42 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +8.12 % at fast_hot (least -0.88 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs; the project's CI run of dcfe462, 2026-12-26) | open |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs now carry the same bias and ramp load, reads +7.42 % at fast_hot (3 sigma of 30 samples, least +3.23 %, signoff sim of model_mc, 2026-12-25) against the +6.53 % above. The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs carry the same bias and ramp load, read +7.42 % at fast_hot in signoff sim of 2026-12-25 and +8.12 % in the project's CI run of dcfe462 (2026-12-26), after the buffer's repair raised the n loop's offset (signoff/pending). The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
 
 ### Model against the channel
 
