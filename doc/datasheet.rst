@@ -122,32 +122,32 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - Value
      - Source and run
    * - Calibrated bias current, typical
-     - 10.22 uA (trim 42; 9.05 uA untrimmed)
-     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - 10.23 uA (trim 42; 9.05 uA untrimmed)
+     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Calibrated current, every corner and 4 mismatch samples
-     - 10.06 to 10.26 uA over 4 samples at three corners; worst error +5.92 % at fast_hot
-     - schematic, channel bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - 10.11 to 10.36 uA over 4 samples at three corners; worst error +6.02 % at fast_hot
+     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Calibration time
      - 57.0 us
      - schematic, channel bench, sign-off run
    * - Supply current while calibrating at full scale
      - 164.2 uA at typical
-     - schematic, channel bench, signoff sim at typical, 2026-12-26
+     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Supply current after done at full scale
      - 96.8 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
-     - schematic, channel bench (signoff sim at typical, 2026-12-26) and stress bench (clean-clone run of commit 8bc1603, 2026-12-25)
+     - schematic, channel and stress benches, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
    * - Oscillator period at 10 uA
      - 92.3 to 113.5 ns (mean of the two chop states); comparator delay 1.98 ns at most (fast_hot), comparator biased from a calibrated master
-     - schematic, oscillator and comparator benches, clean-clone run of commit 8bc1603 (2026-12-25)
+     - schematic, oscillator and comparator benches, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Comparator offset, 3 sigma of 30 samples
      - -5.27 mV at slow_cold (mean of the two chop states; each state alone about 9 mV sigma)
-     - schematic, offset bench, clean-clone run of commit 8bc1603 (2026-12-25)
+     - schematic, offset bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Tap errors, 3 sigma of 30 samples
-     - 5.32 % at worst (tap 4, fast_hot)
-     - extracted splitter, taps bench, sign-off run
+     - 5.56 % at worst (tap 4, fast_hot)
+     - extracted splitter, taps bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Buffer phase margin, 10 pF
      - 57.7 deg at worst at full scale and 1/16 (n loop, 1/16, fast_highres_cold), each loop broken at its bias line; 56.4 deg at the crossings (n loop, full scale, slow_lowres_cold); 54.0 deg on the n loop at code 128, fast_highres_cold (not met)
      - extracted splitter, pm and pm_codes benches, signoff sim at the five corners and make crossings, 2026-12-26
@@ -162,7 +162,7 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - extracted splitter, pm_step bench, signoff sim at the five corners, 2026-12-26
    * - Calibrated error, 3 sigma of 30 samples
      - +8.12 % at fast_hot, -0.88 % at the other end of the three corners (not met)
-     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, the project's CI run of commit dcfe462 (2026-12-26)
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
      - 1.67 to 1.88 nA rms, 169 to 205 ppm of the copy's current (1.71 nA at typical); 187 to 211 pA per root hertz at 10 Hz, 19.4 to 21.7 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-26

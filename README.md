@@ -66,13 +66,13 @@ Load each of vbn and vbp with 10 pF to vss: the phase margins and settling times
 
 ## Results
 
-The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The rows that this run did not change are as in the earlier runs (7f56594 on 2026-12-24, 16108fc and 7e08a25 on 2026-12-25). The buffer changed after that run: its loops are now judged broken at the bias line, and its mirrors were changed for phase margin (doc/failures.rst). The buffer's rows (pm_*, bias_settle, bias_settle_down, settle_overshoot_*, dump_level_*, copy_at_force_*) come from signoff sim of the pm, pm_codes, settle, copy and taps benches at the five corners on 2026-12-26, and channel_typical, supply_current and channel_timepoints from signoff sim of the channel at typical on the same day; the other rows were not run with the changed buffer before this table was written. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
 | channel_typical | 9.2 to 10.8 uA | 10.23 uA at typical (code 42; 9.05 uA untrimmed) | met |
-| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.26 uA at slow_lowres_hot sample 1; 10.06 to 10.26 uA over the 12 runs | met |
-| master_every_corner | -8 to 8 % | +5.92 % at fast_hot (least +1.73 %) | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.36 uA at slow_lowres_hot sample 2; 10.11 to 10.36 uA over the 12 runs | met |
+| master_every_corner | -8 to 8 % | +6.02 % at fast_hot (least +1.85 %) | met |
 | calibration_done | 60 us | 57.0 us at every corner and sample | met |
 | supply_current | 180 uA | 164.2 uA at typical | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
@@ -88,11 +88,11 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | pm_p_full | 55 deg | 60.7 deg at fast_hot | met |
 | pm_p_sixteenth | 55 deg | 66.3 deg at fast_hot | met |
 | bias_settle | 3 us | 2.05 us at typical (vbp) | met |
-| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 5.32 % (tap 4) at fast_hot | met |
-| tap11_tight to tap4_tight (stretch) | 5 % | 5.32 % (tap 4) at fast_hot; the others 3.35 % or less | printed |
-| taps_hot (stretch) | 30 % | 63.1 % at fast_hot | printed |
+| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 5.56 % (tap 4) at fast_hot | met |
+| tap11_tight to tap4_tight (stretch) | 5 % | 5.56 % (tap 4) at fast_hot; the others 3.37 % or less | printed |
+| taps_hot (stretch) | 30 % | 63.4 % at fast_hot | printed |
 | splitter_taps (drawn splitter alone, fixed 10 uA) | 10 % | +2.35 % at fast_hot | met |
-| calibration_after_ramp (own) | -8 to 8 % | +2.86 % at slow_lowres_hot | met |
+| calibration_after_ramp (own) | -8 to 8 % | +2.98 % at slow_lowres_hot | met |
 | copy_drains (own) | 20 mV | 1.34 mV at fast_hot | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
 | bias_settle_down (own) | 3 us | 3.52 us at slow_cold (vbp); 3.14 to 3.37 us at fast_hot, slow_lowres_hot and fast_highres_cold, 2.80 us at typical | open |
@@ -114,24 +114,24 @@ The figures below come from the clean-clone run of commit 8bc1603 (2026-12-25; o
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
 | model_agreement | -2 to 2 % | -0.154 % at slow_lowres_hot; -0.067 to +0.005 % at the other corners (signoff sim of the model bench, see below) | met |
-| channel_timepoints (own) | 120,000 | 109,350 at typical | met |
+| channel_timepoints (own) | 120,000 | 109,352 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +8.12 % at fast_hot (least -0.88 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs; the project's CI run of dcfe462, 2026-12-26) | open |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +8.12 % at fast_hot (least -0.88 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | open |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench, splitter_unit_length by splitter_taps, and splitter_layout_connection by LVS. The comparator and oscillator benches have changed since that run: they bias the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). With both changes, signoff sim of the two benches (2026-12-25) gives a comparator delay of 1.59 ns at typical and 1.98 ns at fast_hot, and an oscillator period of 102.25 ns and 92.30 ns with dead times of 2.99 ns and 2.89 ns, above the plan's 2.8 ns. model_mc, whose oscillator runs carry the same bias and ramp load, read +7.42 % at fast_hot in signoff sim of 2026-12-25 and +8.12 % in the project's CI run of dcfe462 (2026-12-26), after the buffer's repair raised the n loop's offset (signoff/pending). The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench (195 failures), chop_stuck by logic_bench (290 failures), splitter_unit_length by splitter_taps (22.5 %), and splitter_layout_connection by LVS. The comparator bench biases the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). model_calibrated_error read +7.42 % at fast_hot in signoff sim of 2026-12-25 and reads +8.12 % now, after the buffer's repair raised the n loop's offset (signoff/pending). The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
 
 ### Model against the channel
 
-The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at every corner. The figures come from `signoff sim signoff/temtrim.toml model --corner typical,fast_hot` on commit d935713 (2026-12-25, nominal devices, extracted splitter, 36.6 CPU-minutes for both corners) and from the same command at slow_cold, slow_lowres_hot and fast_highres_cold on commit b2db087 (18.9 to 19.6 minutes a corner, three side by side).
+The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at every corner. The figures come from the clean-clone run of commit 6bc63d4 (2026-12-26, nominal devices, extracted splitter).
 
 | Corner | Model code | Channel code | Model current | Channel current | error_pct | Counts in windows 1 to 6, model and channel |
 |---|---|---|---|---|---|---|
-| typical | 42 | 42 | 10.224 uA | 10.224 uA | +0.001 % | 71 87 78 82 80 81 |
-| fast_hot | 10 | 10 | 9.532 uA | 9.533 uA | -0.009 % | 100 85 79 82 80 81 |
-| slow_cold | 63 | 63 | 11.182 uA | 11.190 uA | -0.067 % | 53 64 72 77 79 80 |
-| slow_lowres_hot | 26 | 26 | 10.269 uA | 10.285 uA | -0.154 % | 85 73 79 82 80 81 |
-| fast_highres_cold | 53 | 53 | 10.244 uA | 10.243 uA | +0.005 % | 61 75 84 79 82 80 |
+| typical | 42 | 42 | 10.230 uA | 10.230 uA | +0.001 % | 71 87 78 82 80 81 |
+| fast_hot | 10 | 10 | 9.541 uA | 9.541 uA | -0.009 % | 100 85 79 82 80 81 |
+| slow_cold | 63 | 63 | 11.196 uA | 11.203 uA | -0.068 % | 53 64 72 77 79 80 |
+| slow_lowres_hot | 26 | 26 | 10.282 uA | 10.298 uA | -0.154 % | 85 73 79 82 80 81 |
+| fast_highres_cold | 53 | 53 | 10.246 uA | 10.246 uA | +0.005 % | 61 75 84 79 82 80 |
 
 At every corner one window counts exactly TARGET_COUNT (80), the fifth or the sixth, so one more edge there would end the search one code lower. Before the oscillator bench fed its ramp through the master's switch, the model counted one edge more than the channel in every window and ended at code 41 (-1.28 %) and 8 (-1.81 %) (doc/failures.rst).
 
@@ -141,34 +141,32 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 8bc1603 (clean clone, empty HOME, 8 cores, 2026-12-25) took 104.8 minutes and 695.9 CPU-minutes (41,603 s user and 153 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; a second worker ran two ngspice processes beside it for most of that time, so the wall time is longer than the machine alone would give. It would take about 6 hours on a 2-core machine. It ended SIGNOFF OPEN. One of the 20 stress runs (fast_hot sample 3) still stops with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending. The earlier run of commit 7e08a25 took 77.2 minutes and 609.5 CPU-minutes without the model bench.
+The whole of `.ci/run` on commit 6bc63d4 (clean clone, empty HOME, 8 cores, 2026-12-26) took 75.0 minutes and 592.9 CPU-minutes (35,399 s user and 178 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; it would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN. One of the 20 stress runs (fast_hot sample 3) still stops with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending.
 
-Each bench's share, from the elapsed time of each run (from its command file to its log, one core each) in that run's build folder:
+Each bench's share, from the elapsed time of each run folder (first file to last, one core each) in that run's build folder:
 
 | Bench | Runs | Minutes | Share |
 |---|---|---|---|
-| channel | 17 | 425.8 | 51.4 % |
-| model (block runs and the channel deck at each corner) | 5 | 131.0 | 15.8 % |
-| model_mc | 90 | 97.8 | 11.8 % |
-| stress | 20 | 64.2 | 7.7 % |
-| taps | 95 | 40.0 | 4.8 % |
-| channel_ramp | 1 | 25.9 | 3.1 % |
-| offset | 90 | 11.9 | 1.4 % |
-| all others | | 21.7 | 2.6 % |
+| channel | 17 | 290.4 | 49.0 % |
+| model_mc | 90 | 92.9 | 15.7 % |
+| model (block runs and the channel deck at each corner) | 5 | 84.1 | 14.2 % |
+| stress | 20 | 47.9 | 8.1 % |
+| taps | 95 | 29.1 | 4.9 % |
+| channel_ramp | 1 | 16.2 | 2.7 % |
+| offset | 90 | 8.3 | 1.4 % |
+| all others | | 23.6 | 4.0 % |
 
-model_mc took 97.8 minutes against 60.4 in the run of 7e08a25, because the oscillator and comparator decks now find the calibrated code for the comparator's bias before their transients.
-
-A channel run at typical takes 109,350 timepoints with the changed buffer (signoff sim, 2026-12-26; 109,401 in the sign-off run; printed as channel.timepoints, own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
+A channel run at typical takes 109,352 timepoints (printed as channel.timepoints, own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
 | Kind of event | Timepoints | Share |
 |---|---|---|
-| trips (within 5 ns of an osc edge) | 82,802 | 75.7 % |
-| clk edges outside the windows (within 20 ns) | 2,919 | 2.7 % |
-| windows, between trips | 20,122 | 18.4 % |
-| between windows | 1,909 | 1.7 % |
-| after done | 1,649 | 1.5 % |
+| trips (within 5 ns of an osc edge) | 82,797 | 75.7 % |
+| clk edges outside the windows (within 20 ns) | 2,912 | 2.7 % |
+| windows, between trips | 20,124 | 18.4 % |
+| between windows | 1,871 | 1.7 % |
+| after done | 1,648 | 1.5 % |
 
-Inside a window a microsecond takes about 1,900 to 2,300 timepoints, between windows 320 to 560, and after done 322, where it took about 11,000 while the unpowered comparator oscillated. Each trip takes about 170 timepoints. The channel decks run at reltol=1e-4 with chgtol=3e-15: at the kit's default tolerances every comparator tried stopped with 'timestep too small' at some trips, because one iterate that is not a number ends the run (doc/failures.rst). Both the budget and the CPU time stand in signoff/pending.
+Inside a window a microsecond takes about 1,800 to 2,450 timepoints, between windows 370 to 590, and after done 322, where it took about 11,000 while the unpowered comparator oscillated. Each trip takes about 170 timepoints. The channel decks run at reltol=1e-4 with chgtol=3e-15: at the kit's default tolerances every comparator tried stopped with 'timestep too small' at some trips, because one iterate that is not a number ends the run (doc/failures.rst). Both the budget and the CPU time stand in signoff/pending.
 
 A fourth attempt (scratch runs, 2026-12-25; doc/failures.rst) found the stops at the default tolerances repeatable: the failing step spans the comparator's decision after steps of 1 to 5 ns on the ramp, and a 1 ns step limit ran eight stopped decks through, at about 100 more steps on each ramp. At the channel decks' tolerances a period costs about 210 timepoints on the stress deck at typical, and still 130 with a behavioural comparator, so no single part of the oscillator holds most of it. The bench's clk edges cost about 40 timepoints each; a digital clock source and a sine through the logic's input bridge each saved about 8 % (101,699 timepoints for a channel run at typical with the sine), but with both the logic's simulator refused a clk event that a rejected analog step had moved back in time, in 13 of 18 channel runs of one clean-clone run and in one run of the next, which was ended once nine others had finished, so the pulse clock through a kit buffer stays.
 
