@@ -146,25 +146,25 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - -5.27 mV at slow_cold (mean of the two chop states; each state alone about 9 mV sigma)
      - schematic, offset bench, clean-clone run of commit 6bc63d4 (2026-12-26)
    * - Tap errors, 3 sigma of 30 samples
-     - 5.56 % at worst (tap 4, fast_hot)
-     - extracted splitter, taps bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - 7.24 % at worst (tap 4, fast_hot)
+     - extracted splitter, taps bench, signoff sim at three corners, 2026-12-26
    * - Buffer phase margin, 10 pF
-     - 57.7 deg at worst at full scale and 1/16 (n loop, 1/16, fast_highres_cold), each loop broken at its bias line; 56.4 deg at the crossings (n loop, full scale, slow_lowres_cold); 54.0 deg on the n loop at code 128, fast_highres_cold (not met)
+     - 57.8 deg at worst at full scale and 1/16 (n loop, 1/16, fast_highres_cold), each loop broken at its bias line; 56.5 deg at the crossings (n loop, full scale, slow_lowres_cold); 54.3 deg on the n loop at code 128, fast_highres_cold (not met)
      - extracted splitter, pm and pm_codes benches, signoff sim at the five corners and make crossings, 2026-12-26
    * - Bias settling, 1/16 to full scale into 10 pF
-     - 2.05 us up (typical); 3.52 us down (slow_cold), above 3 us at four corners (not met)
+     - 2.06 us up (typical); 3.42 us down (slow_cold, not met), 2.55 to 2.86 us down at the other corners
      - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-26
    * - Bias overshoot of a code step, 1/16 to full scale and back into 10 pF
-     - going up, the n copy 49.2 to 51.4 % past its final value and the p copy 28.5 to 59.8 %; going down, the n copy 73.2 to 87.5 % below its final value and the p copy 73.1 to 78.5 %
+     - going up, the n copy 51.0 to 53.5 % past its final value and the p copy 28.4 to 67.3 %; going down, the n copy 73.2 to 87.5 % below its final value and the p copy 66.9 to 72.3 %
      - extracted splitter, settle bench, signoff sim at the five corners, 2026-12-26
    * - Copy overshoot after a 100 nA step into the force node at full scale, 10 pF
-     - n copy 7.4 to 14.9 % of the step, p copy 14.3 to 18.4 %
+     - n copy 11.7 to 15.0 % of the step, p copy 14.3 to 18.5 %
      - extracted splitter, pm_step bench, signoff sim at the five corners, 2026-12-26
    * - Calibrated error, 3 sigma of 30 samples
-     - +8.12 % at fast_hot, -0.88 % at the other end of the three corners (not met)
-     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - +5.58 % at fast_hot, -0.87 % at the other end of the three corners
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, signoff sim at three corners, 2026-12-26
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
-     - 1.67 to 1.88 nA rms, 169 to 205 ppm of the copy's current (1.71 nA at typical); 187 to 211 pA per root hertz at 10 Hz, 19.4 to 21.7 at 1 kHz
+     - 1.58 to 1.88 nA rms, 168 to 174 ppm of the copy's current (1.70 nA at typical); 177 to 210 pA per root hertz at 10 Hz, 18.4 to 21.7 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-26
    * - Drift after calibration at 27 C, trim frozen
      - -8.39 to -8.66 % at 0 C, +13.33 to +14.67 % at 70 C (about +0.32 %/K)
@@ -229,9 +229,9 @@ Bias copies
 
 Load each of vbn and vbp with 10 pF to vss, the load for which the phase margin and settling in Figures hold. The least load that kept both loops stable in scratch runs of the pm testbench at the five corners is 1 pF on each line: there the p loop keeps 12.7 deg at full scale at fast_hot, and a 100 nA step into pforce overshoots by 51 % before it dies out. With 0.5 pF the p loop has -0.5 deg at full scale at fast_hot, so the line is not stable there.
 
-A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: the voltage of out for the n copy, which is nref within the n loop's offset, 0.24 to 0.40 V over the corners and mismatch samples, and 0.31 to 0.49 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +5.7 to +12.5 % (copy bench, 20 runs, signoff sim at the five corners, 2026-12-26). Cascode a copy whose drain can't sit near the force level.
+A user copy is an NMOS on vbn of 6 um by 8 um, or a PMOS on vbp of 36 um by 4 um. It matches the splitter output within 1.5 % only with its drain at the force level: the voltage of out for the n copy, which is nref within the n loop's offset, 0.27 to 0.40 V over the corners and mismatch samples, and 0.31 to 0.49 V below vdd for the p copy. At a drain of 0.9 V the n copy reads +5.6 to +10.15 % (copy bench, 20 runs, signoff sim at the five corners, 2026-12-26). Cascode a copy whose drain can't sit near the force level.
 
-A change of the splitter code moves the bias far past its new value before it settles (see Figures): after a step from full scale to 1/16 the n copy falls to about 12 % of its final current, and the p copy settles within 1 % after up to 3.52 us. Hold an amplifier whose bias must not collapse out of use for 3.6 us after you change the code.
+A change of the splitter code moves the bias far past its new value before it settles (see Figures): after a step from full scale to 1/16 the n copy falls to about 12 % of its final current, and the p copy settles within 1 % after up to 3.42 us (settle bench, signoff sim at the five corners, 2026-12-26). Hold an amplifier whose bias must not collapse out of use for 3.5 us after you change the code.
 
 Area
 ----

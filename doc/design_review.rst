@@ -94,13 +94,13 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - The settle testbench loads both outputs with 10 pF and reports the later of the two settling times.
      - settle testbench, row bias_settle
-     - bias_settle met: 2.05 us at worst (typical, vbp later than vbn by 0.83 us). The downward step misses at four corners, 3.52 us at worst (slow_cold, the p copy); see R14. Settle bench, signoff sim at five corners, 2026-12-26, extracted splitter.
+     - bias_settle met: 2.06 us at worst (typical, vbp later than vbn by 0.83 us). The downward step misses at slow_cold, 3.42 us (the p copy); see R14. Settle bench, signoff sim at five corners, 2026-12-26, extracted splitter.
    * - DR14
      - The dump sink's loop could not be opened, so its stability was never shown.
      - risks
      - The dump amplifier's output (dout) and the dump force device's gate line (dgate) are ports of the buffer, joined in the parent, so that the pm_codes testbench can break the loop there. This changes the plan's buffer ports.
      - pm_codes testbench, row pm_dump_every_code
-     - Met. 69.4 deg at full scale at fast_hot is the least over code 0, every octave code and every corner (signoff sim of the pm_codes bench, 2026-12-26).
+     - Met. 69.8 deg at full scale at fast_hot is the least over code 0, every octave code and every corner (signoff sim of the pm_codes bench, 2026-12-26).
    * - DR15
      - `waves.phase_margin` took any return ratio. With its sign swapped (positive feedback) a made-up loop read 231.9 deg instead of 51.9 deg, and the 55 deg rows passed.
      - risks
@@ -142,19 +142,19 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Symmetric amplifiers with a capacitor from the force node into a low-impedance diode, whose degenerated mirrors return a multiple of that current to the line (n loop 7.0 at 1/16, 5.2 at full scale), and a slew boost that drives PMOS gates only. The settle testbench prints the overshoot and the downward step; a row of the project's own, bias_settle_down, holds it to 3 us.
      - settle testbench (extracted splitter, both outputs loaded with 10 pF), rows bias_settle and bias_settle_down
-     - bias_settle met at 2.05 us at worst (typical). bias_settle_down open at 3.52 us (slow_cold), above 3 us at four corners since the loops were brought to 55 deg (R14); the upward step overshoots by 51 to 60 % of its final value, the downward step by 79 to 88 % (settle testbench, extracted splitter, signoff sim at five corners, 2026-12-26).
+     - bias_settle met at 2.06 us at worst (typical). bias_settle_down open at 3.42 us (slow_cold), 2.55 to 2.86 us at the other corners; it rose above 3 us when the loops were brought to 55 deg (R14). The upward step overshoots by 51 to 67 % of its final value, the downward step by 73 to 88 % (settle testbench, extracted splitter, signoff sim at five corners, 2026-12-26).
    * - DR22
      - The buffer loops lost margin at the low codes (36.7 deg at code 1 at fast_highres_cold, 24.4 deg on the p loop), and where the lv NMOS off-current exceeds a code's current no gate voltage above vss gives that current, so a figure at such a code means nothing.
      - risks
      - The every-code rows are judged over the codes the force device reaches. The pm_codes testbench counts the codes that it can't reach (the force device's current at 0 V gate above the code's current) as pm_codes.unreachable_codes, and a row of the project's own, pm_codes_reachable, holds that count to zero.
      - pm_codes testbench, rows pm_n_every_code, pm_p_every_code, pm_dump_every_code, pm_codes_reachable
-     - With each loop broken at its line (R14): pm_p_every_code met at 60.7 deg (full scale, fast_hot) and pm_dump_every_code at 69.4 deg (fast_hot). pm_n_every_code open at 54.0 deg at code 128 at fast_highres_cold, the low point at code 128 at every corner (signoff sim of the pm_codes bench at five corners, 2026-12-26). pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop read 40.0 deg at code 1 at slow_lowres_hot, with the loop opened at the sense port. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
+     - With each loop broken at its line (R14): pm_p_every_code met at 60.7 deg (full scale, fast_hot) and pm_dump_every_code at 69.8 deg (fast_hot). pm_n_every_code open at 54.3 deg at code 128 at fast_highres_cold, the low point at code 128 at every corner (signoff sim of the pm_codes bench at five corners, 2026-12-26). pm_codes_reachable open at 3 codes (1, 2 and 4) at fast_hot. Three attempts (scratch runs of the pm_codes testbench on the schematic splitter): amplifier tails that follow the output current lifted code 1 at fast_highres_cold from 36.7 to 75.9 deg on the n loop; slew-boost devices of W/L 2 instead of 24, which leaked about 1.7 nA when off, brought the p loop to 56.5 deg or more; with the force level from a diode at a defined 2 uA (DR23) the n loop read 40.0 deg at code 1 at slow_lowres_hot, with the loop opened at the sense port. Analysis: the n force device (L = 8 um) leaks 25 nA a square at 0 V gate at fast_hot (gm/ID sweep), more than codes 1, 2 and 4 carry, so those codes can't be reached there by any gate voltage above vss.
    * - DR23
      - The n force device (W/L 0.75, gm/ID about 6) sat about 80 mV into triode at fast_hot, where out was 0.23 to 0.26 V, so a user copy on vbn read -5 to -10 % at a 0.2 V drain; most of master_every_corner's +5.75 % at fast_hot was the copy's drain, not calibration. Raising out to 0.43 V puts the ladder's last devices in triode.
      - risks
-     - The force level is a diode at a defined 2 uA (nref), which tracks the force device over corners: from 0.26 V at fast_hot to 0.39 V at slow_cold over the copy testbench's 20 runs (five corners, four samples each). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
+     - The force level nref is a diode of the force device's length (4.8 um by 8 um) at a defined 2 uA, whose threshold follows the force device over corners: from 0.27 V at fast_hot to 0.40 V at slow_cold over the copy testbench's 20 runs (five corners, four samples each). The copy testbench prints the vbn and vbp copy currents at drains of 0.3, 0.6 and 0.9 V and at the force level, and rows of the project's own hold the copy at the force level within 1.5 % of the splitter output at every corner (4 samples).
      - copy testbench, rows copy_at_force_n and copy_at_force_p; taps testbench (tap 4 at 3 sigma)
-     - copy_at_force_n met at 1.07 % at worst (fast_highres_cold sample 1). copy_at_force_p open at 2.53 % (fast_hot sample 1; 3 of 20 runs outside 1.5 %): the lower force level that tap 4 needs at fast_hot leaves the n force device 23 mV into triode, and the p copy through it reads high. The conflict stands between tap 4 (5.32 % at 3 sigma at fast_hot) and the p copy.
+     - copy_at_force_n met at 0.95 % at worst (fast_highres_cold sample 4). copy_at_force_p open at 2.34 % (fast_hot sample 4; 3 of 20 runs outside 1.5 %): at fast_hot the n force device's margin to saturation is -10 to +25 mV over the four samples, and the p copy through it reads high. A higher level at fast_hot costs tap 4, 7.24 % at 3 sigma there (13.19 % with nref 33 mV higher), so the conflict stands between tap 4 and the p copy (signoff sim of the copy and taps benches, 2026-12-26).
    * - DR24
      - The pm, settle and taps testbenches held the master at the reset code, 7.4 uA at slow_cold and 11.7 uA at fast_hot, currents the channel never has after calibration. A search on a vector that was not saved only logged an error and left the trim at the reset code.
      - risks
@@ -274,7 +274,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - risks
      - None in the circuit. Rows of the project's own, settle_overshoot_up and settle_overshoot_down, hold the worse copy's overshoot after each step to 25 % at the five corners, and the settle bench prints each copy's overshoot. The cause is the n force node leaving its range during the step. Going up, nforce rises about 0.2 V to the splitter's compliance while the boost slews vbn, and the charge it stores there, most of it on the 3 pF feed-forward capacitor, leaves only through an overshoot of the force current; the boost comparator then trips on alternate sides at about 10 MHz. Going down, nforce falls to vss within 30 ns, the feed-forward diode nd2 cuts off, and vbn is pulled on until the splitter's 0.63 uA has recharged nforce. The p loop follows a copy of vbn and adds its own excursion of pforce to a rail. Scratch runs with ideal clamps of nforce and pforce 40 mV from their references brought the upward step to 7.7 % at typical, and the downward step only to 30 and 43 %, because each loop still lands with its force node off its reference. Three attempts are recorded under Design failures; none held every other row.
      - settle bench, rows settle_overshoot_up and settle_overshoot_down; pm_codes, pm, copy and noise benches for the attempts' side effects
-     - Open. The buffer overshoots 50.8 to 59.8 % going up (p copy, worst at fast_hot) and falls 78.5 to 87.5 % below its final value going down (n copy, worst at slow_cold) (settle bench, signoff sim at the five corners, 2026-12-26).
+     - Open. The buffer overshoots 51.0 to 67.3 % going up (p copy, worst at fast_hot) and falls 73.2 to 87.5 % below its final value going down (n copy, worst at typical) (settle bench, signoff sim at the five corners, 2026-12-26).
    * - R13
      - The comparator and oscillator benches bias the comparator from an ideal 10 uA; model_mc took the copy match at the reset code; cal_fail is judged on the count at 000001 when the search ends at 000000.
      - risks
@@ -286,7 +286,7 @@ Severity is one of: blocks (a row of the specification fails), risks (a row of t
      - blocks
      - Break at the line, double injection; degenerated mirrors.
      - pm, pm_codes, pm_step
-     - Met, 57.7 deg or more; bias_settle_down open.
+     - Met, 57.8 deg or more; bias_settle_down open at slow_cold.
 
 Changes to the plan
 -------------------

@@ -331,7 +331,7 @@ The pm and pm_codes testbenches opened each loop between the force and sense por
 
 The n loop crossed over near 7.5 MHz at full scale, where the force node's 0.3 pF against the reference diode's impedance, and the mirror nodes, added about 70 deg of lag. Lowering the mirror ratio to 3, raising the diode bias and taking 5 pF capacitors (first attempt, scratch runs) gave 60 deg or more at every corner and crossing, but bias_settle rose to 3.0 to 5.2 us and bias_settle_down to 4.7 to 5.6 us: the 1/16 loop crossed over near 0.6 MHz, and the zero at gm_in/C_ff leaves a slow component of about 0.5 us (an estimate from the sizes). Ten output units with 2.2 kOhm of degeneration give a ratio of 7.0 at 1/16 and 5.2 at full scale (typical), which keeps the 1/16 crossover at 0.95 to 1.23 MHz and brings the full-scale crossover to 2.9 to 3.8 MHz. The diode bias rises to 1.6 uA at full scale; the tail is twice the output current, capped at 1.6 uA; cascodes whose gates sit one VGS above each diode hold both output devices at their diode's drain voltage, and the PMOS source mirror has matched cascodes, which took the full-scale offset of out against nref from up to 25 mV without them to 3 mV at most (scratch operating points at five corners). The random offset grew with the diode bias: 9.7 mV sigma at full scale at typical and fast_hot against 3.4 mV before (30 scratch samples each), because the mirrors' mismatch now acts on a standing current three times the input pair's share; the copy testbench shows it in copy_at_force_p, whose p loop copies vbn into a drain held at nref. With their cascode gates biased only through the diode bias, the n loop took about 10 us to start from code 0 (the channel's bias copy read 0.02 uA at the end of the first window, scratch run); 25 nA into each gate brings it up within 3 us. The p loop has 4.8 kOhm of degeneration on a mirror of 5, a tail capped at 3 uA with a diode bias of 0.2 uA, 4 pF, input devices of 2.5 um and a boost of 0.25 uA.
 
-Further attempts at bias_settle_down, each in scratch settle runs at two or more corners and not kept: a larger n boost (the n copy settled in 3.5 to 4 us), a p boost into the p tail (the p copy fell to zero and settled in up to 5.8 us), a p tail following a filtered copy of vbn (4.3 to 5.6 us), a p boost of 1 to 3 uA onto vbp (3.8 to 4.9 us), a sink boost onto vbn (a relaxation oscillation at 1/16), a source follower that feeds the n reference diode when the capacitor pulls current out of it (full-scale margin up to 68 deg, but bias_settle_down 3.9 to 5.1 us), more or less p mirror gain (2.8 to 3.8 us) and a p cascode gate referred to the supply (2.9 to 3.5 us). In the kept design the p copy follows the n loop's undershoot of vbn after a falling step and settles 0.5 to 1.3 us after the n copy, so bias_settle_down misses at four corners (3.14 to 3.52 us) and stands in signoff/pending.
+Further attempts at bias_settle_down, each in scratch settle runs at two or more corners and not kept: a larger n boost (the n copy settled in 3.5 to 4 us), a p boost into the p tail (the p copy fell to zero and settled in up to 5.8 us), a p tail following a filtered copy of vbn (4.3 to 5.6 us), a p boost of 1 to 3 uA onto vbp (3.8 to 4.9 us), a sink boost onto vbn (a relaxation oscillation at 1/16), a source follower that feeds the n reference diode when the capacitor pulls current out of it (full-scale margin up to 68 deg, but bias_settle_down 3.9 to 5.1 us), more or less p mirror gain (2.8 to 3.8 us) and a p cascode gate referred to the supply (2.9 to 3.5 us). In that design the p copy followed the n loop's undershoot of vbn after a falling step and settled 0.5 to 1.3 us after the n copy, so bias_settle_down missed at four corners (3.14 to 3.52 us).
 
 Channel record with two equal times
 -----------------------------------
@@ -350,4 +350,39 @@ Attempts, each in scratch runs (loops broken at the line at typical, fast_hot an
 * Diode bias capped at 0.8 uA and the tail cap raised from 1.6 to 2.4 uA, for more input gm: offset 6.91 mV sigma, but the tail's limiter then passes more at 1/16 too, and the n loop had 51.2 to 53.3 deg there; with 3.3 kOhm of degeneration 47.3 to 49.7 deg, and with a tail cap of 3.2 uA 41.8 to 44.2 deg.
 * The same with the tail copying the output current once instead of twice: 64.2 to 64.6 deg at 1/16, but 55.6 deg at full scale at typical and bias_settle_down 3.40 us at typical (2.80 us kept).
 
-Less offset at the same node speed needs less gm in the diodes against the input pair's, which these four change only together with the loops' gain. model_calibrated_error stands in signoff/pending.
+Less offset at the same node speed needs less gm in the diodes against the input pair's, which these four change only together with the loops' gain.
+
+Force level of the force device's length
+----------------------------------------
+
+The offset was not the larger part of the miss. The 30 fast_hot samples of that run averaged +5.40 % (sigma 0.91 %), and their bias gain, the user copy at 0.3 V against the splitter's input current, averaged 1.0225, against 0.9961 at typical and 0.9860 at slow_cold. At fast_hot nref, from a diode 2 um long, sat at 258 mV on average, where the force device works at the edge of triode: there the bias gain is high, and it moves most with the loop's offset. Each sample's bias gain deck was run again with only nref's source changed, and each sample's error scaled by the change of its bias gain (scratch runs, 30 samples at each of typical, slow_cold and fast_hot, the samples' netlists from that run):
+
+==========================  =========================================  ==================================
+nref from                   out at fast_hot, typical, slow_cold (mV)   error at fast_hot, mean and 3 sigma
+==========================  =========================================  ==================================
+diode 2.4 um by 2 um        258, 322, 380                              +5.40 %, +8.12 %
+ideal 0.30 V                295, 297, 299                              +2.97 %, +5.16 %
+diode 7.2 um by 8 um        242, 294, 341                              +7.10 %, +10.84 %
+diode 6.0 um by 8 um        260, 312, 358                              +5.20 %, +7.73 %
+diode 5.4 um by 8 um        272, 322, 368                              +4.42 %, +6.53 %
+diode 4.8 um by 8 um        284, 334, 380                              +3.75 %, +5.58 %
+diode 3.6 um by 8 um        317, 365, 409                              +2.66 %, +4.27 %
+==========================  =========================================  ==================================
+
+A diode of the force device's length follows its threshold over corners: 4.8 um by 8 um spans 96 mV from fast_hot to slow_cold, against 122 mV for the 2 um diode, and leaves slow_cold, where the ladder's last devices have the least headroom, at its level. A higher level at fast_hot costs tap 4 there: 7.24 % at 3 sigma of 30 samples with 4.8 um and 13.19 % with 3.6 um, against 5.56 % before and 10 % for its row (signoff sim of the taps bench, 2026-12-26). The buffer keeps the diode of 4.8 um by 8 um. With it the model_mc bench read model_calibrated_error at +5.58 % at fast_hot (least -0.87 %; signoff sim, 2026-12-26), copy_at_force_p read 2.34 % at worst (3 of 20 runs outside 1.5 %, against 3.69 % and 4 of 20), and the least phase margins at full scale and 1/16 moved by 0.2 deg at most.
+
+Bias settling down with the new force level
+-------------------------------------------
+
+With that force level the settle bench read bias_settle_down at 2.62 us at typical, 2.99 us at fast_hot, 3.05 us at slow_lowres_hot, 3.19 us at fast_highres_cold and 3.53 us at slow_cold (signoff sim, 2026-12-26), the p copy last at each. The p copy settles sooner with a higher force level (2.34 to 3.42 us with a diode 3.6 um wide, 3.41 to 4.09 us with 7.2 um; scratch settle runs at the five corners), but tap 4 limits the level. With the p slew boost halved to 0.125 uA the bench read 2.55 us (fast_highres_cold, n copy) to 2.86 us (typical) at four corners and 3.42 us at slow_cold (signoff sim, 2026-12-26); the buffer keeps that boost. At slow_cold the p copy recovers from 70 % below its final value to 3.9 % above it 2.6 us after the step, and that overshoot decays with about 0.5 us, near C_ff over the p input pair's gm at 1/16 (0.36 us, estimated from the sizes).
+
+Attempts, each in scratch settle runs at the five corners on the kept force level (the later of the two copies; p boost 0.25 uA unless named), none kept:
+
+* p boost 0.19 uA: 2.39 to 3.48 us (slow_cold); no p boost: 2.97 to 3.53 us; p boost 0.5 uA: 3.72 us at slow_cold.
+* n boost 0.31 uA: 3.81 us at slow_cold; 1.25 uA: 2.48 to 3.31 us; 2.5 uA: 2.38 to 3.40 us. With the 0.125 uA p boost, n boost 0.94 uA: 2.81 to 3.36 us; 1.25 uA: 2.53 to 3.46 us.
+* p tail twice the output current: 3.26 to 3.70 us (signoff sim), the p copy then follows the n copy's undershoot down to 92 % below its final value; with n boost 1.25 or 2.5 uA, 3.07 to 3.56 and 3.01 to 3.49 us.
+* p diode bias capped at 0.4 uA: 3.73 us at slow_cold.
+* p capacitor 3 pF: 3.32 us at slow_cold, and pm_p_full 57.1 deg (signoff sim of the pm bench); 2.5 pF: 2.98 to 3.36 us, 53.6 deg; 1.9 pF: 2.74 to 3.14 us, 48.3 deg. With n boost 1.25 uA and 3 pF: 2.66 to 3.12 us.
+* n capacitor 2.4 pF: 3.34 us at slow_cold.
+
+bias_settle_down stands in signoff/pending at slow_cold.

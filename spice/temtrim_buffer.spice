@@ -15,11 +15,13 @@ xbias_n ibias_n ibias_n vss vss sg13_lv_nmos w=6u l=2u ; 5 uA at W/L 3, bias for
 xbias_p ibias_p ibias_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; 5 uA puts pforce near vdd - 0.37 V, 10 um fingers
 
 * Force level
-* A diode at a fixed current sets nref near 0.3 V. Its VGS falls at the fast and hot corners, where
-* the ladder's last devices need out low, so the n force device sits about 30 mV into triode at
-* fast_hot. A user copy with its drain at nref still matches (copy testbench).
+* A diode of the force device's length at a fixed 2 uA sets nref: 0.28 V at fast_hot, 0.33 V at
+* typical and 0.38 V at slow_cold. Its threshold follows xnforce's over corners, so that at
+* fast_hot a user copy at 0.3 V reads 0.6 % above the splitter's input current on average (30
+* samples, bias gain deck), while at slow_cold, where the ladder's last devices have the least
+* headroom, the level stays at 0.38 V. A higher level at fast_hot costs tap 4 there (taps bench).
 xfl_src nref ibias_p vdd vdd sg13_lv_pmos w=8u l=1u ; 1 uA, 1/5 of xbias_p
-xfl_diode nref nref vss vss sg13_lv_nmos w=2.4u l=2u ; 2 uA with xcas_top's 1 uA at the density of the old ibias_n reference, 5 um2 for 2 mV sigma
+xfl_diode nref nref vss vss sg13_lv_nmos w=4.8u l=8u ; 2 uA with xcas_top's 1 uA; L of the force device, so its threshold follows xnforce's over corners
 xnref_cap nref vss cap_cmim w=36u l=36u ; 2 pF, holds nref against the amplifiers' gate coupling
 
 * Floor bias
@@ -133,7 +135,7 @@ xpsink psink pd3 vss vss sg13_lv_nmos w=4u l=1u ; 1:1 with xpd3
 xpsink_cas pout ibias_n psink vss sg13_lv_nmos w=8u l=0.5u ; holds xpsink's drain near xpd3's
 
 * p slew boost
-* Pulls vbp up by at most 0.25 uA while psense is more than about 30 mV above ibias_p, after a
+* Pulls vbp up by at most 0.125 uA while psense is more than about 30 mV above ibias_p, after a
 * falling code step. A larger boost drives vbp past its final level while the n loop recovers.
 xpsc_tail psc_tail ibias_n vss vss sg13_lv_nmos w=3.6u l=15u ; about 400 nA from xbias_n
 xpsc_refn psc_refp ibias_n vss vss sg13_lv_nmos w=2.52u l=15u ; 0.7 of the comparator tail
@@ -142,7 +144,7 @@ xpsc_a psc_a psense psc_tail vss sg13_lv_nmos w=2u l=1u ; weak inversion, small 
 xpsc_b vdd ibias_p psc_tail vss sg13_lv_nmos w=2u l=1u ; matches xpsc_a
 xpsc_srca psc_a psc_refp vdd vdd sg13_lv_pmos w=0.5u l=1u ; 0.7 of the tail
 xpsc_da psc_a psc_a vdd vdd sg13_lv_pmos w=0.15u l=2u ; takes the excess only
-xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=2u l=1u ; boost limit 0.25 uA
+xpboost_lim pboost_lim ibias_p vdd vdd sg13_lv_pmos w=1u l=1u ; boost limit 0.125 uA, 1/40 of xbias_p
 xpboost pout psc_a pboost_lim vdd sg13_lv_pmos w=2u l=1u ; 27 times xpsc_da, little off-state leakage
 
 * Dump sink

@@ -39,7 +39,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 |---|---|---|
 | temtrim_master | vdd vss trim0..trim5 osc_en isplit iosc ibias_n ibias_p icomp vgate | NMOS beta multiplier with K = 8 in weak inversion, cascoded so that both core devices see the same drain voltage. Binary rppd trim in the source of the wide device, each segment shorted by 2^(5-k) copies of one switch. Sources 10 uA into isplit and iosc (through a replica of one splitter unit), 5 uA into ibias_n, sinks 5 uA from ibias_p and 10 uA from icomp. |
 | temtrim_splitter | vdd iin out dump vgate b0..b11 b0_n..b11_n | Bult-Geelen R-2R ladder of 51 equal PMOS units (10 um by 5 um) in one n-well with a dummy at each end. The out and dump switches are ladder units themselves. Drawn by layout/splitter.py in common-centroid order with a guard ring and the n-well tie, 329.68 um by 33.80 um, 11143 um2 (signoff's lvs figure); picture in doc/splitter_layout.png. |
-| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p nout pout dout dgate | n active mirror holding nforce at the force level nref, a diode at a defined 2 uA (about 0.26 V at fast_hot, 0.32 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode and degenerated mirrors that return a multiple of that current to the line, which falls as the code rises (n loop 7.0 at 1/16 and 5.2 at full scale at typical), a tail that follows the loop's output current, and a slew boost on PMOS gates. Each amplifier drives a port of its own (nout, pout, dout), which the parent joins to its line (vbn, vbp, dgate), so that a testbench can break the loop where every path passes. |
+| temtrim_buffer | vdd vss nforce nsense pforce psense dforce dsense vbn vbp ibias_n ibias_p nout pout dout dgate | n active mirror holding nforce at the force level nref, a diode of the force device's length at a defined 2 uA, whose threshold follows the force device's (about 0.28 V at fast_hot, 0.33 V at typical and 0.38 V at slow_cold), a cascoded NMOS copy into a p active mirror holding pforce near vdd - 0.37 V, and a regulated dump sink at the same level. Each amplifier is symmetric, with a capacitor from its force node into the reference-side diode and degenerated mirrors that return a multiple of that current to the line, which falls as the code rises (n loop 7.0 at 1/16 and 5.2 at full scale at typical), a tail that follows the loop's output current, and a slew boost on PMOS gates. Each amplifier drives a port of its own (nout, pout, dout), which the parent joins to its line (vbn, vbp, dgate), so that a testbench can break the loop where every path passes. |
 | temtrim_ramp | vdd vss ramp trip osc run | 2.36 pF cap_cmim charged on the ramp node itself, discharged while trip is high and for two slow gate delays after it (a stretch with no memory), held discharged while run is low, a half-size dummy switch against charge injection, clock output osc |
 | temtrim_logic | clk rst_n cal_start osc latch sclk sdi trim[5:0] osc_en osc_run chop done cal_fail word[11:0] sdo code[11:0] | Calibration search, serial shift register and code latch (rtl/). rst_n resets all three, and cal_start reruns the search alone. The code latch holds while latch is high or a search runs. |
 | temtrim_comparator | vdd vss inp inn out icomp chop osc_en | PMOS-input continuous-time comparator with diode loads, weak cross-coupling and a transimpedance gain stage, without hysteresis. chop swaps the input pair's gates and, with transmission gates, the copies and the PMOS mirror as pairs, so that the side carrying the ramp always feeds the mirror's diode and every stage switches the same way in both states. out is held low for about 3 ns after each chop edge while the loads swap. osc_en low powers every stage down with each node at a rail, and holds out low. |
@@ -60,13 +60,13 @@ You must hold rst_n low for at least 2 us after the supply has reached its minim
 
 ## Bias outputs and the drain condition
 
-vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is the voltage of out, nref within the n loop's offset, 0.24 to 0.40 V over the corners and samples of the copy testbench; for the p copy it is 0.31 to 0.49 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -2.4 to +4.3 % at 0.3 V, +2.4 to +9.2 % at 0.6 V and +5.7 to +12.5 % at 0.9 V, against -0.6 to +1.0 % at the force level; the p copy reads -1.1 to +3.6 %, +0.3 to +4.9 % and +1.1 to +5.6 %, against -0.1 to +3.7 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter; signoff sim of the copy bench, 2026-12-26). A user who can't hold the copy's drain near the force level should cascode it.
+vbn and vbp are gate lines: a user copy of the output current is an NMOS on vbn or a PMOS on vbp of the force devices' size and length (the n force device is 6 um by 8 um, the p force device 36 um by 4 um in four fingers). A copy matches the splitter output within 1.5 % only when its drain sits at the force level. For the n copy that is the voltage of out, nref within the n loop's offset, 0.27 to 0.40 V over the corners and samples of the copy testbench; for the p copy it is 0.31 to 0.49 V below vdd. The copy testbench reads both copies at full scale with their drains at 0.3, 0.6 and 0.9 V (the p drain that far below vdd) and at the force level. The n copy reads -2.3 to +2.1 % at 0.3 V, +2.4 to +7.0 % at 0.6 V and +5.6 to +10.15 % at 0.9 V, against -0.6 to +0.9 % at the force level; the p copy reads -1.1 to +2.2 %, +0.3 to +3.6 % and +1.1 to +4.2 %, against -0.1 to +2.3 % at the force level (20 runs: five corners, four mismatch samples each, extracted splitter; signoff sim of the copy bench, 2026-12-26). A user who can't hold the copy's drain near the force level should cascode it.
 
 Load each of vbn and vbp with 10 pF to vss: the phase margins and settling times below are for that load. The least load that kept both loops stable in scratch runs of the pm testbench (typical, slow_cold, fast_hot, slow_lowres_hot and fast_highres_cold) is 1 pF on each line, where the p loop keeps 12.7 deg at full scale at fast_hot and a 100 nA step into pforce overshoots by 51 % before it dies out. With 0.5 pF the p loop has -0.5 deg at full scale at fast_hot, so the line is not stable there.
 
 ## Results
 
-The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The buffer's rows (pm, pm_codes, settle, copy, taps and dump levels) and model_calibrated_error come instead from signoff sim runs of the buffer as it stands here, with its force level from a diode of the force device's length (2026-12-26); the channel's rows are from before that change. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
@@ -83,29 +83,29 @@ The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; o
 | startup_kick_release (own, codes 100000 and 000000) | 10 nA | 0.0035 nA at fast_hot | met |
 | comparator_delay | 2 ns | 1.98 ns at fast_hot (the worse chop state; comparator biased from a calibrated master) | met |
 | oscillator_period | 80 to 120 ns | 92.3 ns at fast_hot, 113.5 ns at slow_cold (mean of the two chop states; ramp fed through a copy of the master's enable switch) | met |
-| pm_n_full | 55 deg | 59.9 deg at slow_lowres_hot | met |
-| pm_n_sixteenth | 55 deg | 57.7 deg at fast_highres_cold | met |
+| pm_n_full | 55 deg | 59.7 deg at slow_lowres_hot | met |
+| pm_n_sixteenth | 55 deg | 57.8 deg at fast_highres_cold | met |
 | pm_p_full | 55 deg | 60.7 deg at fast_hot | met |
 | pm_p_sixteenth | 55 deg | 66.3 deg at fast_hot | met |
-| bias_settle | 3 us | 2.05 us at typical (vbp) | met |
-| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 5.56 % (tap 4) at fast_hot | met |
-| tap11_tight to tap4_tight (stretch) | 5 % | 5.56 % (tap 4) at fast_hot; the others 3.37 % or less | printed |
-| taps_hot (stretch) | 30 % | 63.4 % at fast_hot | printed |
+| bias_settle | 3 us | 2.06 us at typical (vbp) | met |
+| tap11 to tap4 (3 sigma of 30 samples) | 10 % | 7.24 % (tap 4) at fast_hot | met |
+| tap11_tight to tap4_tight (stretch) | 5 % | 7.24 % (tap 4) at fast_hot; the others 4.05 % or less | printed |
+| taps_hot (stretch) | 30 % | 94.5 % at fast_hot | printed |
 | splitter_taps (drawn splitter alone, fixed 10 uA) | 10 % | +2.35 % at fast_hot | met |
 | calibration_after_ramp (own) | -8 to 8 % | +2.98 % at slow_lowres_hot | met |
 | copy_drains (own) | 20 mV | 1.34 mV at fast_hot | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
-| bias_settle_down (own) | 3 us | 3.52 us at slow_cold (vbp); 3.14 to 3.37 us at fast_hot, slow_lowres_hot and fast_highres_cold, 2.80 us at typical | open |
-| settle_overshoot_up (own) | 25 % | 59.8 % at fast_hot (p copy); 50.8 % or more at every corner | open |
-| settle_overshoot_down (own) | 25 % | 87.5 % at slow_cold (n copy); 78.5 % or more at every corner | open |
-| pm_n_every_code (own) | 55 deg | 54.0 deg at code 128, fast_highres_cold; 56.2 deg or more at the other corners | open |
+| bias_settle_down (own) | 3 us | 3.42 us at slow_cold (vbp); 2.55 to 2.86 us at the other corners | open |
+| settle_overshoot_up (own) | 25 % | 67.3 % at fast_hot (p copy); 51.0 % or more at every corner | open |
+| settle_overshoot_down (own) | 25 % | 87.5 % at typical (n copy); 73.2 % or more at every corner | open |
+| pm_n_every_code (own) | 55 deg | 54.3 deg at code 128, fast_highres_cold; 56.4 deg or more at the other corners | open |
 | pm_p_every_code (own) | 55 deg | 60.7 deg at full scale, fast_hot | met |
 | pm_codes_reachable (own) | 0 codes | 3 codes (1, 2 and 4) at fast_hot | open |
-| pm_dump_every_code (own) | 55 deg | 69.4 deg at fast_hot | met |
-| dump_level_sixteenth (own) | 10 mV | -7.44 mV at fast_hot | met |
-| dump_level_full (own) | 10 mV | -2.29 mV at fast_highres_cold | met |
+| pm_dump_every_code (own) | 55 deg | 69.8 deg at fast_hot | met |
+| dump_level_sixteenth (own) | 10 mV | -6.95 mV at fast_hot | met |
+| dump_level_full (own) | 10 mV | -2.28 mV at fast_highres_cold | met |
 | copy_at_force_n (own, 4 samples at 5 corners) | 1.5 % | 0.95 % at fast_highres_cold sample 4 | met |
-| copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 3.69 % at fast_hot sample 4; 4 of 20 runs outside | open |
+| copy_at_force_p (own, 4 samples at 5 corners) | 1.5 % | 2.34 % at fast_hot sample 4; 3 of 20 runs outside | open |
 | comparator_offset (own, 3 sigma of 30 samples, mean of the chop states) | 6 mV | -5.27 mV at slow_cold, 3.34 mV at fast_hot; each state alone about 9 mV sigma | met |
 | logic_bench | 0 failures | 0 of 1986 checks | met |
 | logic_reset | 0 unknown outputs | 0 | met |
@@ -117,9 +117,9 @@ The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; o
 | channel_timepoints (own) | 120,000 | 109,352 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
-| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +8.12 % at fast_hot (least -0.88 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | open |
+| model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +5.58 % at fast_hot (least -0.87 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
 
-The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench (195 failures), chop_stuck by logic_bench (290 failures), splitter_unit_length by splitter_taps (22.5 %), and splitter_layout_connection by LVS. The comparator bench biases the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). model_calibrated_error read +7.42 % at fast_hot in signoff sim of 2026-12-25 and reads +8.12 % now, after the buffer's repair raised the n loop's offset (signoff/pending). The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.4 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
+The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_highres_cold), trim_segment_units_model by model_trim_step, sar_decision by logic_bench (195 failures), chop_stuck by logic_bench (290 failures), splitter_unit_length by splitter_taps (22.5 %), and splitter_layout_connection by LVS. The comparator bench biases the comparator from a calibrated master, and the oscillator bench feeds its ramp through a copy of the master's enable switch with the channel's wire estimates (doc/failures.rst). The blanking after each chop edge lengthens the one discharge where chop changes. The channel prints V(out) - V(dump) at full scale after calibration: up to 103 mV at slow_cold with nominal devices, where dump carries only the ladder's terminating unit; no row holds it. The crossings outside the sign-off corners (`make crossings`, doc/crossings.md, 2026-12-26) meet every phase-margin and dump-level row, the n loop at full scale with 56.5 deg at slow_lowres_cold at worst, and miss comparator_delay at fast_hot_low_supply (2.19 ns, listed in signoff/pending).
 
 ### Model against the channel
 

@@ -14,15 +14,15 @@ the configuration (the splitter) is simulated from its extraction. Do not edit b
 | Master current above 5 uA after the start of a 10 us supply ramp from 0 V | at most 15 | 8.5378 | us | slow_cold | 4.4458 | 8.5378 | met on the schematic |
 | Comparator delay on the oscillator ramp | at most 2 | 2.1888 | ns | fast_hot_low_supply | 0.9527 | 2.1888 | missed on the schematic |
 | Oscillator period at 10 uA charging current | at least 80, at most 120 | 113.46 | ns | slow_cold | 93.794 | 113.46 | met on the schematic |
-| n-mirror loop phase margin into 10 pF, full-scale code | at least 55 | 56.404 | deg | slow_lowres_cold | 56.404 | 71.356 | met on the schematic |
-| n-mirror loop phase margin into 10 pF, 1/16 code | at least 55 | 57.696 | deg | fast_highres_cold | 57.696 | 60.893 | met on the schematic |
-| p-mirror loop phase margin into 10 pF, full-scale code | at least 55 | 58.738 | deg | slow_lowres_cold | 58.738 | 63.228 | met on the schematic |
-| p-mirror loop phase margin into 10 pF, 1/16 code | at least 55 | 65.278 | deg | slow_lowres_cold | 65.278 | 67.918 | met on the schematic |
-| Every tap down to 2.4 nA within 30 % at 70 C | at least -30, at most 30 | 87.006 | % | fast_hot_low_supply | 6.3602 | 87.006 | missed on the schematic (stretch) |
+| n-mirror loop phase margin into 10 pF, full-scale code | at least 55 | 56.456 | deg | slow_lowres_cold | 56.456 | 66.506 | met on the schematic |
+| n-mirror loop phase margin into 10 pF, 1/16 code | at least 55 | 57.773 | deg | fast_highres_cold | 57.773 | 60.85 | met on the schematic |
+| p-mirror loop phase margin into 10 pF, full-scale code | at least 55 | 58.728 | deg | slow_lowres_cold | 58.728 | 63.193 | met on the schematic |
+| p-mirror loop phase margin into 10 pF, 1/16 code | at least 55 | 65.262 | deg | slow_lowres_cold | 65.262 | 67.928 | met on the schematic |
+| Every tap down to 2.4 nA within 30 % at 70 C | at least -30, at most 30 | 157.26 | % | fast_hot_low_supply | 6.4817 | 157.26 | missed on the schematic (stretch) |
 | Master current 30 us after a supply ramp against the same code's operating point, worse of codes 100000 and 000000 | at least -1, at most 1 | -0.0037209 | % | fast_highres_hot | -0.0037209 | 0.00027902 | met on the schematic |
 | Kick device current over the last 2 us of the start-up run, worse of codes 100000 and 000000 | at most 10 | 0.0062007 | nA | fast_highres_hot | 5.6032e-12 | 0.0062007 | met on the schematic |
-| Splitter output against dump at the 1/16 code | at least -10, at most 10 | -8.7756 | mV | fast_hot_low_supply | -8.7756 | -3.7073 | met on the schematic |
-| Splitter output against dump at full scale | at least -10, at most 10 | -2.2853 | mV | fast_highres_cold | -2.2853 | 0.70948 | met on the schematic |
+| Splitter output against dump at the 1/16 code | at least -10, at most 10 | -7.1326 | mV | fast_highres_hot | -7.1326 | -3.7114 | met on the schematic |
+| Splitter output against dump at full scale | at least -10, at most 10 | -2.2823 | mV | fast_highres_cold | -2.2823 | 0.70995 | met on the schematic |
 | Least step between neighbouring trim codes; the successive-approximation search needs every step to rise | at least 0.1 | 0.83188 | % | fast_hot_low_supply | 0.83188 | 0.86463 | met on the schematic |
 
 ## Figures by corner
@@ -35,13 +35,13 @@ the configuration (the splitter) is simulated from its extraction. Do not edit b
 | master_startup | us | 8.53783 | 7.31984 | 5.352 | 7.13283 | 8.41327 | 5.54347 | 4.44584 |
 | comparator_delay | ns | 1.30315 | 0.952697 | 2.18879 | 1.80982 | 1.81403 | 1.63906 | 1.83538 |
 | oscillator_period | ns | 113.464 | 110.88 | 93.7943 | 104.913 | 94.8396 | 101.117 | 110.929 |
-| pm_n_full | deg | 60.8307 | 62.8428 | 67.6829 | 59.8677 | 56.4041 | 63.4176 | 71.3562 |
-| pm_n_sixteenth | deg | 60.8926 | 60.0104 | 59.1411 | 60.4419 | 58.4992 | 57.696 | 60.451 |
-| pm_p_full | deg | 61.9522 | 62.3892 | 60.9505 | 62.3058 | 58.7379 | 61.8347 | 63.2282 |
-| pm_p_sixteenth | deg | 67.001 | 67.2053 | 66.2878 | 67.2011 | 65.2782 | 66.6685 | 67.9176 |
-| taps_hot | % | 15.6791 | 6.36016 | 87.0063 | 54.6676 | 12.2726 | 12.2059 | 65.2565 |
+| pm_n_full | deg | 60.875 | 62.8803 | 63.4504 | 59.712 | 56.4556 | 63.2505 | 66.5061 |
+| pm_n_sixteenth | deg | 60.8498 | 59.9808 | 59.248 | 60.4322 | 58.4453 | 57.773 | 60.5723 |
+| pm_p_full | deg | 61.9449 | 62.384 | 60.9129 | 62.2935 | 58.7282 | 61.8304 | 63.1926 |
+| pm_p_sixteenth | deg | 66.9912 | 67.1992 | 66.2984 | 67.1953 | 65.2617 | 66.6916 | 67.928 |
+| taps_hot | % | 15.3639 | 6.48166 | 157.26 | 69.2035 | 10.8711 | 17.5695 | 115.301 |
 | startup_final_match | % | -4.37361e-05 | -0.000111483 | 0.000279016 | -0.000154231 | 6.43379e-05 | 2.22812e-05 | -0.00372088 |
 | startup_kick_release | nA | 1.01246e-11 | 1.72993e-11 | 0.00272651 | 4.25822e-07 | 5.60322e-12 | 1.12511e-06 | 0.00620071 |
-| dump_level_sixteenth | mV | -3.86227 | -4.3044 | -8.77562 | -5.17292 | -3.70726 | -4.00517 | -8.40917 |
-| dump_level_full | mV | 0.709476 | -1.92088 | 0.0158555 | 0.622539 | 0.413 | -2.28526 | -1.2459 |
+| dump_level_sixteenth | mV | -3.86317 | -4.30357 | -7.12535 | -5.10069 | -3.7114 | -3.96603 | -7.13257 |
+| dump_level_full | mV | 0.709954 | -1.92095 | 0.027542 | 0.614793 | 0.415984 | -2.28228 | -1.22662 |
 | trim_monotonic | % | 0.841088 | 0.864634 | 0.831882 | 0.834857 | 0.840788 | 0.864188 | 0.84348 |
