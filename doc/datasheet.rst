@@ -122,32 +122,32 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - Value
      - Source and run
    * - Calibrated bias current, typical
-     - 10.23 uA (trim 42; 9.05 uA untrimmed)
-     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - 10.20 uA (trim 42; 9.03 uA untrimmed)
+     - schematic, channel bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Calibrated current, every corner and 4 mismatch samples
-     - 10.11 to 10.36 uA over 4 samples at three corners; worst error +6.02 % at fast_hot
-     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - 10.08 to 10.34 uA over 4 samples at three corners; worst error +4.27 % at fast_hot
+     - schematic, channel bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Calibration time
      - 57.0 us
      - schematic, channel bench, sign-off run
    * - Supply current while calibrating at full scale
      - 164.2 uA at typical
-     - schematic, channel bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - schematic, channel bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Supply current after done at full scale
-     - 96.8 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
-     - schematic, channel and stress benches, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - 96.7 uA at typical, over the last 2 us of the run (master, splitter and buffer biasing); the comparator and ramp draw 0.030 to 0.041 uA after power-down at typical with four mismatch samples
+     - schematic, channel and stress benches, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Trim range and step
      - 8.54 uA (code 0, fast_hot) to 11.37 uA (code 63, slow_cold); largest step 1.86 %
      - schematic, trim bench, sign-off run
    * - Oscillator period at 10 uA
      - 92.3 to 113.5 ns (mean of the two chop states); comparator delay 1.98 ns at most (fast_hot), comparator biased from a calibrated master
-     - schematic, oscillator and comparator benches, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - schematic, oscillator and comparator benches, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Comparator offset, 3 sigma of 30 samples
      - -5.27 mV at slow_cold (mean of the two chop states; each state alone about 9 mV sigma)
-     - schematic, offset bench, clean-clone run of commit 6bc63d4 (2026-12-26)
+     - schematic, offset bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Tap errors, 3 sigma of 30 samples
      - 7.24 % at worst (tap 4, fast_hot)
-     - extracted splitter, taps bench, signoff sim at three corners, 2026-12-26
+     - extracted splitter, taps bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Buffer phase margin, 10 pF
      - 57.8 deg at worst at full scale and 1/16 (n loop, 1/16, fast_highres_cold), each loop broken at its bias line; 56.5 deg at the crossings (n loop, full scale, slow_lowres_cold); 54.3 deg on the n loop at code 128, fast_highres_cold (not met)
      - extracted splitter, pm and pm_codes benches, signoff sim at the five corners and make crossings, 2026-12-26
@@ -162,7 +162,7 @@ The master current is quoted after trim, the tap errors untrimmed. The MIM capac
      - extracted splitter, pm_step bench, signoff sim at the five corners, 2026-12-26
    * - Calibrated error, 3 sigma of 30 samples
      - +5.58 % at fast_hot, -0.87 % at the other end of the three corners
-     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, signoff sim at three corners, 2026-12-26
+     - model fed with each sample's schematic trim sweep, oscillator runs in both chop states and bias gain, model_mc bench, clean-clone run of commit 6ac5a30 (2026-12-26)
    * - Bias noise of a vbn copy at full scale, 0.05 to 150 Hz
      - 1.58 to 1.88 nA rms, 168 to 174 ppm of the copy's current (1.70 nA at typical); 177 to 210 pA per root hertz at 10 Hz, 18.4 to 21.7 at 1 kHz
      - estimate from .noise (the transient's devices are silent), extracted splitter and schematic master and buffer, noise bench, signoff sim at five corners, 2026-12-26
@@ -193,36 +193,36 @@ The model (model/) fits its parameters at each corner from that corner's trim sw
      - Counts in windows 1 to 6
    * - typical
      - 42
-     - 10.224 uA
-     - 10.224 uA
+     - 10.204 uA
+     - 10.204 uA
      - +0.001 %
      - 71, 87, 78, 82, 80, 81
    * - slow_cold
      - 63
-     - 11.182 uA
-     - 11.190 uA
+     - 11.196 uA
+     - 11.203 uA
      - -0.067 %
      - 53, 64, 72, 77, 79, 80
    * - fast_hot
      - 10
-     - 9.532 uA
-     - 9.533 uA
+     - 9.383 uA
+     - 9.384 uA
      - -0.009 %
      - 100, 85, 79, 82, 80, 81
    * - slow_lowres_hot
      - 26
-     - 10.269 uA
-     - 10.285 uA
-     - -0.154 %
+     - 10.260 uA
+     - 10.276 uA
+     - -0.149 %
      - 85, 73, 79, 82, 80, 81
    * - fast_highres_cold
      - 53
-     - 10.244 uA
-     - 10.243 uA
-     - +0.005 %
+     - 10.209 uA
+     - 10.208 uA
+     - +0.006 %
      - 61, 75, 84, 79, 82, 80
 
-typical and fast_hot come from a signoff sim run of the model bench on 2026-12-25 (commit d935713), the other three from one on commit b2db087, with the same circuits and benches. At every corner one window counts exactly TARGET_COUNT (80), so one edge more in that window would end the search one code lower, about 1.6 % less current.
+The figures come from the clean-clone run of commit 6ac5a30 (2026-12-26). At every corner one window counts exactly TARGET_COUNT (80), so one edge more in that window would end the search one code lower, about 1.6 % less current.
 
 Bias copies
 -----------

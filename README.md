@@ -66,13 +66,13 @@ Load each of vbn and vbp with 10 pF to vss: the phase margins and settling times
 
 ## Results
 
-The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. The buffer's rows (pm, pm_codes, settle, copy, taps and dump levels) and model_calibrated_error come instead from signoff sim runs of the buffer as it stands here, with its force level from a diode of the force device's length (2026-12-26); the channel's rows are from before that change. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
+The figures below come from the clean-clone run of commit 6ac5a30 (2026-12-26; one `.ci/run` with an empty HOME on 8 cores, the lock files beside the clone so that the lock check ran), which ended SIGNOFF PASS for the splitter and SIGNOFF OPEN for the channel, with every failure on signoff/pending and the four planted faults of the channel configuration caught. In the channel configuration every block is simulated from its schematic with estimated wire loads, except the splitter, which is simulated from its extracted layout in every testbench. Figures are with nominal devices unless a row names mismatch samples. The model's rows come from the model fed with schematic block runs. The full table over corners and mismatch is build/signoff/temtrim/spec/table.md after a run.
 
 | Row | Limit | Worst figure and corner | Status |
 |---|---|---|---|
-| channel_typical | 9.2 to 10.8 uA | 10.23 uA at typical (code 42; 9.05 uA untrimmed) | met |
-| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.36 uA at slow_lowres_hot sample 2; 10.11 to 10.36 uA over the 12 runs | met |
-| master_every_corner | -8 to 8 % | +6.02 % at fast_hot (least +1.85 %) | met |
+| channel_typical | 9.2 to 10.8 uA | 10.20 uA at typical (code 42; 9.03 uA untrimmed) | met |
+| master_trimmed (4 samples at 3 corners) | 9.2 to 10.8 uA | 10.34 uA at slow_lowres_hot sample 2; 10.08 to 10.34 uA over the 12 runs | met |
+| master_every_corner | -8 to 8 % | +4.27 % at fast_hot (least +1.85 %) | met |
 | calibration_done | 60 us | 57.0 us at every corner and sample | met |
 | supply_current | 180 uA | 164.2 uA at typical | met |
 | trim_span_low | at most 8.8 uA | 8.54 uA at fast_hot | met |
@@ -92,8 +92,8 @@ The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; o
 | tap11_tight to tap4_tight (stretch) | 5 % | 7.24 % (tap 4) at fast_hot; the others 4.05 % or less | printed |
 | taps_hot (stretch) | 30 % | 94.5 % at fast_hot | printed |
 | splitter_taps (drawn splitter alone, fixed 10 uA) | 10 % | +2.35 % at fast_hot | met |
-| calibration_after_ramp (own) | -8 to 8 % | +2.98 % at slow_lowres_hot | met |
-| copy_drains (own) | 20 mV | 1.34 mV at fast_hot | met |
+| calibration_after_ramp (own) | -8 to 8 % | +2.77 % at slow_lowres_hot | met |
+| copy_drains (own) | 20 mV | 1.23 mV at fast_hot | met |
 | trim_monotonic (own) | at least 0.1 % | 0.83 % at slow_lowres_hot | met |
 | bias_settle_down (own) | 3 us | 3.42 us at slow_cold (vbp); 2.55 to 2.86 us at the other corners | open |
 | settle_overshoot_up (own) | 25 % | 67.3 % at fast_hot (p copy); 51.0 % or more at every corner | open |
@@ -113,8 +113,8 @@ The figures below come from the clean-clone run of commit 6bc63d4 (2026-12-26; o
 | flow_hold_slow, flow_hold_fast | 0 ns | 0.423 ns, 0.179 ns (routed logic) | met |
 | flow_routed | 0 violations | 0 (routed logic) | met |
 | model_trim_step (own) | 2 % | 1.86 % at fast_highres_cold (model's law on the schematic's trim sweep) | met |
-| model_agreement | -2 to 2 % | -0.154 % at slow_lowres_hot; -0.067 to +0.005 % at the other corners (signoff sim of the model bench, see below) | met |
-| channel_timepoints (own) | 120,000 | 109,352 at typical | met |
+| model_agreement | -2 to 2 % | -0.149 % at slow_lowres_hot; -0.067 to +0.006 % at the other corners (see below) | met |
+| channel_timepoints (own) | 120,000 | 109,358 at typical | met |
 | comparator_idle (own, 4 samples at 5 corners) | 0.5 uA | no value at fast_hot sample 3 (run stopped); 0.034 uA at typical with nominal devices (signoff sim) | open |
 | stress_trips (own, 4 samples at 5 corners) | at least 101 | no value at fast_hot sample 3 (run stopped) | open |
 | model_calibrated_error (own, 3 sigma of 30 samples) | -8 to 8 % | +5.58 % at fast_hot (least -0.87 %; model fed with each sample's schematic trim, oscillator in both chop states and bias-gain runs) | met |
@@ -123,15 +123,15 @@ The planted faults are caught: trim_segment_units by trim_step (3.62 % at fast_h
 
 ### Model against the channel
 
-The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at every corner. The figures come from the clean-clone run of commit 6bc63d4 (2026-12-26, nominal devices, extracted splitter).
+The model bench fits the model from the corner's trim sweep, oscillator runs and bias gain deck alone, then runs the channel deck at the same corner. error_pct is the model's calibrated current against the channel's, at the user copy on vbn. The counts are the rising osc edges in each of the six windows, the model's at its own trial codes and the channel's while osc_run is high. Both searches tried the same codes at every corner. The figures come from the clean-clone run of commit 6ac5a30 (2026-12-26, nominal devices, extracted splitter).
 
 | Corner | Model code | Channel code | Model current | Channel current | error_pct | Counts in windows 1 to 6, model and channel |
 |---|---|---|---|---|---|---|
-| typical | 42 | 42 | 10.230 uA | 10.230 uA | +0.001 % | 71 87 78 82 80 81 |
-| fast_hot | 10 | 10 | 9.541 uA | 9.541 uA | -0.009 % | 100 85 79 82 80 81 |
-| slow_cold | 63 | 63 | 11.196 uA | 11.203 uA | -0.068 % | 53 64 72 77 79 80 |
-| slow_lowres_hot | 26 | 26 | 10.282 uA | 10.298 uA | -0.154 % | 85 73 79 82 80 81 |
-| fast_highres_cold | 53 | 53 | 10.246 uA | 10.246 uA | +0.005 % | 61 75 84 79 82 80 |
+| typical | 42 | 42 | 10.204 uA | 10.204 uA | +0.001 % | 71 87 78 82 80 81 |
+| fast_hot | 10 | 10 | 9.383 uA | 9.384 uA | -0.009 % | 100 85 79 82 80 81 |
+| slow_cold | 63 | 63 | 11.196 uA | 11.203 uA | -0.067 % | 53 64 72 77 79 80 |
+| slow_lowres_hot | 26 | 26 | 10.260 uA | 10.276 uA | -0.149 % | 85 73 79 82 80 81 |
+| fast_highres_cold | 53 | 53 | 10.209 uA | 10.208 uA | +0.006 % | 61 75 84 79 82 80 |
 
 At every corner one window counts exactly TARGET_COUNT (80), the fifth or the sixth, so one more edge there would end the search one code lower. Before the oscillator bench fed its ramp through the master's switch, the model counted one edge more than the channel in every window and ended at code 41 (-1.28 %) and 8 (-1.81 %) (doc/failures.rst).
 
@@ -141,28 +141,28 @@ layout/splitter.py draws the ladder with gdstk, and layout/unit_device.py draws 
 
 ## Simulation cost
 
-The whole of `.ci/run` on commit 6bc63d4 (clean clone, empty HOME, 8 cores, 2026-12-26) took 75.0 minutes and 592.9 CPU-minutes (35,399 s user and 178 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; it would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN. One of the 20 stress runs (fast_hot sample 3) still stops with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending.
+The whole of `.ci/run` on commit 6ac5a30 (clean clone, empty HOME, 8 cores, 2026-12-26) took 79.3 minutes and 625.1 CPU-minutes (37,317 s user and 189 s system, /usr/bin/time), against the 200 CPU-minutes budgeted; it would take about 5 hours on a 2-core machine. It ended SIGNOFF OPEN. One of the 20 stress runs (fast_hot sample 3) still stops with 'timestep too small' at 16.54 us, so the rows comparator_idle and stress_trips have no value there and stand in signoff/pending.
 
 Each bench's share, from the elapsed time of each run folder (first file to last, one core each) in that run's build folder:
 
 | Bench | Runs | Minutes | Share |
 |---|---|---|---|
-| channel | 17 | 290.4 | 49.0 % |
-| model_mc | 90 | 92.9 | 15.7 % |
-| model (block runs and the channel deck at each corner) | 5 | 84.1 | 14.2 % |
-| stress | 20 | 47.9 | 8.1 % |
-| taps | 95 | 29.1 | 4.9 % |
-| channel_ramp | 1 | 16.2 | 2.7 % |
-| offset | 90 | 8.3 | 1.4 % |
-| all others | | 23.6 | 4.0 % |
+| channel | 17 | 309.8 | 49.6 % |
+| model_mc | 90 | 95.1 | 15.2 % |
+| model (block runs and the channel deck at each corner) | 5 | 91.1 | 14.6 % |
+| stress | 20 | 48.6 | 7.8 % |
+| taps | 95 | 28.9 | 4.6 % |
+| channel_ramp | 1 | 18.2 | 2.9 % |
+| offset | 90 | 8.7 | 1.4 % |
+| all others | | 24.7 | 4.0 % |
 
-A channel run at typical takes 109,352 timepoints (printed as channel.timepoints, own row channel_timepoints at 120,000), against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
+A channel run at typical takes 109,358 timepoints (printed as channel.timepoints, own row channel_timepoints at 120,000), 6 more than before the force level's change, against 140,337 before the comparator was powered down and chopped and against the 30,000 budgeted. `python3 -m measure.timepoints FILE` sorts a channel record's timepoints by kind of event. For the typical run of the sign-off (480 trips, done at 59.0 us):
 
 | Kind of event | Timepoints | Share |
 |---|---|---|
-| trips (within 5 ns of an osc edge) | 82,797 | 75.7 % |
-| clk edges outside the windows (within 20 ns) | 2,912 | 2.7 % |
-| windows, between trips | 20,124 | 18.4 % |
+| trips (within 5 ns of an osc edge) | 82,798 | 75.7 % |
+| clk edges outside the windows (within 20 ns) | 2,914 | 2.7 % |
+| windows, between trips | 20,127 | 18.4 % |
 | between windows | 1,871 | 1.7 % |
 | after done | 1,648 | 1.5 % |
 
