@@ -376,7 +376,7 @@ Bias settling down with the new force level
 
 With that force level the settle bench read bias_settle_down at 2.62 us at typical, 2.99 us at fast_hot, 3.05 us at slow_lowres_hot, 3.19 us at fast_highres_cold and 3.53 us at slow_cold (signoff sim, 2026-12-26), the p copy last at each. The p copy settles sooner with a higher force level (2.34 to 3.42 us with a diode 3.6 um wide, 3.41 to 4.09 us with 7.2 um; scratch settle runs at the five corners), but tap 4 limits the level. With the p slew boost halved to 0.125 uA the bench read 2.55 us (fast_highres_cold, n copy) to 2.86 us (typical) at four corners and 3.42 us at slow_cold (signoff sim, 2026-12-26); the buffer keeps that boost. At slow_cold the p copy recovers from 70 % below its final value to 3.9 % above it 2.6 us after the step, and that overshoot decays with about 0.5 us, near C_ff over the p input pair's gm at 1/16 (0.36 us, estimated from the sizes).
 
-Attempts, each in scratch settle runs at the five corners on the kept force level (the later of the two copies; p boost 0.25 uA unless named), none kept:
+Attempts, each in scratch settle runs on the kept force level, at the five corners where a range is given and at slow_cold alone where one figure is named (the later of the two copies; p boost 0.25 uA unless named), none kept:
 
 * p boost 0.19 uA: 2.39 to 3.48 us (slow_cold); no p boost: 2.97 to 3.53 us; p boost 0.5 uA: 3.72 us at slow_cold.
 * n boost 0.31 uA: 3.81 us at slow_cold; 1.25 uA: 2.48 to 3.31 us; 2.5 uA: 2.38 to 3.40 us. With the 0.125 uA p boost, n boost 0.94 uA: 2.81 to 3.36 us; 1.25 uA: 2.53 to 3.46 us.
